@@ -1,0 +1,151 @@
+==========================
+Design review of the plan
+==========================
+
+1. Findings
+===========
+
+The plan of the channel was reviewed before any design work. Seven faults
+were found, each with a failing case worked by hand or with small ngspice
+decks on the kit's models. No limit was eased to clear any of them. The
+table below gives each finding, its fix and the test or run that covers it.
+Where that test is not written yet, the row names the delivery step of the
+plan that brings it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - high
+     - The input capacitance of A0 was taken as C_gs alone. The Miller part
+       of C_gd and C_gb raise it to 3.2 to 3.9 pF for an nfet_01v8 pair, so
+       β falls to about 0.02, the bandwidth to 10 to 11 MHz, and A0 alone
+       adds 87 to 90 fA/√Hz at 500 kHz. A true 1.6 pF nfet_01v8 pair has
+       6.1 nV/√Hz of 1/f noise at 500 kHz.
+     - Input pair in nfet_01v8_lvt near W = 500 µm, L = 0.5 µm. The sizer
+       computes C_in = C_gg/2 + C_gd (1 + A1/2) + C_gb from the gm/ID
+       tables.
+     - Sizer predictions of C_in and noise against ngspice (delivery step
+       3). Rows bandwidth and noise_500k (step 6 on the schematic, step 7
+       after extraction).
+   * - R2
+     - high
+     - M_a rectifies the stimulus ripple on RA and shifts the DC output by
+       13 to 16 mV, which an .op offset bench never sees. At 100 kHz RS must
+       swing beyond OA_1's output range at 1.62 V.
+     - Ripple on RA budgeted at 20 mV from 100 kHz to 10 MHz at 0.4 V peak
+       on OUT, R(M_a) at most R1/2, and the binding row offset_carrier.
+     - Row offset_carrier and the loop bench (step 6).
+   * - R3
+     - high
+     - The first CI budget assumed 8 cores. About 406 ngspice runs at 7 s
+       of kit loading each left CI near 100 minutes on 2 cores.
+     - CI is budgeted at 120 core-minutes and aimed at 90. Mismatch runs in
+       CI only on offset and phase_margin. Tables are rebuilt outside CI.
+     - .ci/run prints its core-minutes on every run.
+   * - R4
+     - medium
+     - A constant-gm reference rises 1.19 to 1.55 times at ff, 85 °C and
+       low res, so a 2.4 mA typical target reaches 2.9 to 3.7 mA. The fast
+       corner was at 0 °C and never ran that case.
+     - Fast corner at ff, 1.98 V, 85 °C, res low, cap high. Typical target
+       1.9 mA unless the reference is flat over temperature.
+     - Row supply_current at the fast corner; the sizer's current
+       prediction at that corner (step 3).
+   * - R5
+     - medium
+     - Clear bank groups returned to VREF put up to 354 fF of CMP current
+       into the divider, a ripple coherent with the stimulus that reaches RA
+       and the mixers.
+     - Clear groups return their top plates to VSS, and VREF carries no
+       load but the mixers. The charge step of a code change is accepted
+       and its recovery measured.
+     - Row offset_carrier (step 6); recovery in the co-simulation bench
+       (step 5).
+   * - R6
+     - medium
+     - ±0.8 V of output swing does not fit at 1.62 V, and at the low cap
+       corner 10 fF of residual at 10 V needs 0.96 V.
+     - Rated swing ±0.6 V at 1.62 V, rated stimulus 0.6 V × C_F,min over
+       the residual. Both go in the datasheet.
+     - Swing figure of the tf bench at the slow corner (step 3 on the
+       amplifier, step 6 on the channel).
+   * - R7
+     - medium
+     - The kit's pseudo-resistor noise at 4 nA is 1.21 to 1.38 times
+       √(2qI) = 35.8 fA/√Hz, so a 15 % band fails and a wrong count of both
+       devices lies nearer the simulation than the hand value.
+     - The budget carries 47 fA/√Hz. The bench reports the ratio and the
+       row expects 1.15 to 1.5. A planted fault that doubles the current
+       must fail it.
+     - Row pr_noise_ratio of the pseudo_resistor cell and its planted fault
+       tests/faults/pr_noise_double_current.patch, both run by signoff in
+       CI.
+
+2. Findings during design
+=========================
+
+The finding below came from the pseudo-resistor sweep of the sizer at the
+four corners (netlist/report.txt, written by ``make sizes``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R8
+     - medium
+     - At the cold corner (ss, 0 °C) the kit's model gives a narrow
+       pseudo-resistor less noise than the shot noise of its own current:
+       0.94 times √(2qI) at W = L = 0.5 µm, and 1.03 to 1.05 at W = 1 µm.
+       R7's range holds only for wider devices. The
+       smallest device that meets headroom would fail the noise row.
+     - The sizer judges each candidate by its noise ratio at every corner
+       and keeps it within 1.25 to 1.45. It chooses W = 4 µm, L = 1 µm,
+       with ratios of 1.31 to 1.38.
+     - Sizer tests of the choice (tests/sizer.test) and row pr_noise_ratio
+       at every corner.
+
+3. Cases of the second review
+=============================
+
+The second review of the plan brought the cases below, found by reading the
+plan and the specification. Both concern parts that are not built yet, so
+nothing was simulated. The resonance of case 7.1 was reworked by hand and
+lands at 4.0 MHz, as the case says. The loop gain of case 7.2 was read and
+not reworked. The rule of each is written here for the part that will carry
+it, and both stay on signoff/pending until that part is built and benched.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - Case
+     - Failing case
+     - Rule for the part
+   * - 7.1
+     - OA_1 in a 20 MHz single pole acts as an inductor of about
+       R(M_a) / (2π f_u) = 0.9 mH at RA. A 1.7 pF capacitor on RA, enough
+       for 20 mV at 10 MHz, resonates with it near 4 MHz, where RA carries
+       about 133 mV. The offset_carrier row tests only 100 kHz and 10 MHz,
+       so both can pass while 4 MHz shifts OUT far beyond 10 mV.
+     - OA_1 and the RA network are sized for 20 mV of ripple at every
+       frequency from 100 kHz to 10 MHz, with the RA network damped. The
+       project's own offset_carrier sweep runs between the band edges,
+       including the ripple peak that the sizer predicts.
+   * - 7.2
+     - A capacitor from RA to VREF_F closes a loop through the TIA. VREF_F
+       reaches OUT with a gain near +37, and near 4 to 5 MHz the loop gain
+       is about +3, so the channel oscillates or peaks in mid-band.
+     - The RA capacitor returns to VSS, and no stimulus current flows into
+       VREF_F.

@@ -1,0 +1,93 @@
+#==============================================================================
+# spice.test   corners, kit models and ngspice runs
+#==============================================================================
+
+source [file join [pwd] tests common.tcl]
+
+set folder [scratch spice]
+
+#------------------------------------------------------------------------------
+# Corners
+#------------------------------------------------------------------------------
+
+test spice-1.1 {the four corners of the specification} -body {
+    set corners [spice::corners signoff/channel.limits.toml]
+    list [dict keys $corners] [dict get $corners cold]
+} -result {{tt slow fast cold} {name cold process ss vdd 1.62 temp 0 res high cap low}}
+
+test spice-1.2 {tt takes nominal res and cap} -body {
+    dict get [spice::corners signoff/channel.limits.toml] tt res
+} -result nom
+
+test spice-1.3 {a corner without temperature is refused} -body {
+    set path [write_file [file join $folder notemp.toml] "\[\[corner\]\]\nname = \"x\"\nprocess = \"tt\"\nvdd = 1.8\n"]
+    spice::corners $path
+} -returnCodes error -match glob -result {*corner x has no temp*}
+
+test spice-1.4 {a file without corners is refused} -body {
+    spice::corners [write_file [file join $folder none.toml] "kind = \"analog\"\n"]
+} -returnCodes error -match glob -result {*no \[\[corner\]\]*}
+
+test spice-1.5 {an unknown corner is refused} -body {
+    spice::corner [spice::corners signoff/channel.limits.toml] hot
+} -returnCodes error -match glob -result {no corner named hot*}
+
+#------------------------------------------------------------------------------
+# Model lines
+#------------------------------------------------------------------------------
+
+test spice-2.1 {the cold corner swaps in high res and low cap} -body {
+    set lines [spice::model_lines [spice::corner [spice::corners signoff/channel.limits.toml] cold]]
+    lmap name {parameters_fet_ss parameters_res_high parameters_cap_low res_high__cap_low.spice} {
+        expr {[lsearch -glob $lines "*$name*"] >= 0}
+    }
+} -result {1 1 1 1}
+
+test spice-2.2 {no nominal passive file is left at the fast corner} -body {
+    set lines [spice::model_lines [spice::corner [spice::corners signoff/channel.limits.toml] fast]]
+    list [lsearch -glob $lines *_nom.spice] [lsearch -glob $lines *typical*]
+} -result {-1 -1}
+
+test spice-2.3 {an unknown process is refused} -body {
+    spice::model_lines {name x process xx res nom cap nom}
+} -returnCodes error -match glob -result {*process 'xx'*}
+
+test spice-2.4 {a PDK_ROOT without the kit is refused} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join $folder nokit]
+} -body {
+    spice::model_lines {name x process tt res nom cap nom}
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -returnCodes error -match glob -result {*PDK_ROOT must name*}
+
+#------------------------------------------------------------------------------
+# Printed values
+#------------------------------------------------------------------------------
+
+test spice-3.1 {values are read by name} -body {
+    spice::values "x\nv_1 = 3.0e-01\nhi_1 = 2.5e+01\n" {v_1 hi_1}
+} -result {v_1 0.3 hi_1 25.0}
+
+test spice-3.2 {a value not printed is refused} -body {
+    spice::values "v_1 = 3.0e-01\n" {v_1 hi_1}
+} -returnCodes error -match glob -result {*no value of hi_1*}
+
+test spice-3.3 {a value printed twice is refused} -body {
+    spice::values "v_1 = 3.0e-01\nv_1 = 3.1e-01\n" {v_1}
+} -returnCodes error -match glob -result {*printed v_1 2 times*}
+
+test spice-3.4 {a garbled value is refused} -body {
+    spice::values "v_1 = nan\n" {v_1}
+} -returnCodes error -match glob -result {*not a number*}
+
+test spice-3.5 {an ngspice error fails the run} -body {
+    spice::run [file join $folder bad] bad "bad deck\nr1 a 0 1k\n.control\nprint v(nowhere)\n.endc\n.end\n"
+} -returnCodes error -match glob -result {*ngspice*}
+
+test spice-3.6 {a good run returns its log} -body {
+    set log [spice::run [file join $folder good] good "good deck\nr1 a 0 1k\ni1 0 a 1m\n.control\nop\nlet va = v(a)\nprint va\n.endc\n.end\n"]
+    dict get [spice::values $log va] va
+} -result 1.0
+
+cleanupTests

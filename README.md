@@ -1,0 +1,60 @@
+# Lock-in readout channel on SKY130
+
+The channel reads one contactless waveguide conductance probe for a silicon
+photonics lab. A capacitive-feedback transimpedance amplifier holds the
+sensor electrode at a virtual ground (VG), an active DC servo removes up to
+±4 nA of photo-generated leakage through a subthreshold pseudo-resistor,
+and a 4-bit capacitor bank driven in counter-phase cancels the electrode
+capacitance. It follows the readout of "Wide dynamic range multichannel
+lock-in amplifier for contactless optical sensors with sub-pS resolution"
+(section II) and is built on the 1.8 V devices of the SKY130 PDK.
+
+Every cell is sized by a Tcl sizing tool, which writes its SPICE netlist and
+a sizes file. A Magic Tcl generator draws the cell's layout from the same
+sizes file, and ngspice benches characterise it at the corners of the
+specification.
+
+## 1. State
+
+The table lists the cells built so far.
+
+| cell | netlist | layout | benches |
+|---|---|---|---|
+| pseudo_resistor | netlist/pseudo_resistor.spice | layout/pseudo_resistor.tcl | bench/pseudo_resistor.sp |
+
+Every row, cell and fault of the specification that is not met or not built
+yet is listed in signoff/pending, which CI prints at its end.
+
+## 2. Commands
+
+| command | what it does |
+|---|---|
+| `make` | sizes the cells, rewrites netlist/, draws the layouts and runs sign-off |
+| `make test` | runs every test suite, draws the layouts and runs sign-off, as CI does |
+
+`make sizes` alone reruns the sizer. Its outputs in netlist/ are committed,
+and a test checks them against a rebuild.
+
+## 3. Sign-off
+
+The project is signed off by the `signoff` command installed on the
+project's machines (`signoff help`), which runs DRC, LVS, extraction and
+every row of signoff/channel.toml. Only a last line of `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+signoff/pending, and no release is cut while that list holds a row.
+
+## 4. Tools
+
+The project needs the tools below. The machine image carries them, and
+.ci/run installs the Debian packages it uses.
+
+| tool | version used | Debian package |
+|---|---|---|
+| tclsh, tcltest | 8.6.16 | tcl8.6 |
+| ngspice | 45 | ngspice 44.2 is the nearest served |
+| Magic | 8.3 | none is served |
+| netgen | 1.5 | netgen-lvs |
+| Icarus Verilog | 12 | iverilog |
+| signoff | as installed | none |
+
+The PDK is found through $PDK_ROOT, which must hold sky130A.
