@@ -125,6 +125,12 @@ proc label_port {name layer x y index} {
     port make $index
 }
 
+# Moves the selection.
+proc shift {dx dy} {
+    if {$dx} { move [expr {$dx > 0 ? "e" : "w"}] [um [expr {abs($dx)}]] }
+    if {$dy} { move [expr {$dy > 0 ? "n" : "s"}] [um [expr {abs($dy)}]] }
+}
+
 proc to_nm_internal {value} {
     return [expr {round([magic::i2u $value] * 1000.0)}]
 }
@@ -145,15 +151,13 @@ proc pocket {instance source_side cx cy} {
         w [expr {$finger / 1000.0}] l [expr {$length / 1000.0}] nf $fingers \
         guard 1 viagl 100 viagr 100
     set generated [instance list celldef $instance]
-    lassign [cellname list property $generated FIXED_BBOX] llx lly urx ury
-    set ring_x [to_nm_internal $urx]
-    set ring_y [to_nm_internal $ury]
+    lassign [lmap value [cellname list property $generated FIXED_BBOX] {to_nm_internal $value}] llx lly urx ury
+    set ring_x [expr {($urx - $llx) / 2}]
+    set ring_y [expr {($ury - $lly) / 2}]
 
+    # gencell puts the ring's lower left at the box
     select cell $instance
-    set dx [expr {$cx - $ring_x}]
-    set dy [expr {$cy - $ring_y}]
-    if {$dx} { move e [um $dx] }
-    if {$dy} { move n [um $dy] }
+    shift [expr {$cx + $llx}] [expr {$cy + $lly}]
     select clear
 
     # spines over the gate contact rows
@@ -243,7 +247,6 @@ proc build {} {
     drc off
     crashbackups stop
     cellname rename (UNNAMED) $cell
-    snap internal
 
     # two pockets, the deep n-wells 6.3 um apart
     set forward [pocket forward top 0 0]
@@ -302,9 +305,9 @@ proc build {} {
     label_port VSS m1 $middle [expr {$ring_bottom + 145}] 4
 
     # origin at the lower left
-    select top cell
-    move w [um $ring_left]
-    move s [um $ring_bottom]
+    box values [um $ring_left] [um $ring_bottom] [um $ring_right] [um $ring_top]
+    select area
+    shift [expr {-$ring_left}] [expr {-$ring_bottom}]
     select clear
 
     file mkdir [file dirname $gds]

@@ -6,7 +6,7 @@ source [file join [pwd] tests common.tcl]
 source [file join [pwd] bench pr_figures.tcl]
 
 set folder [scratch pr_figures]
-set case [read_file tests/cases/pr_run.log]
+set case [read_file tests/cases/pr_run.txt]
 
 proc figure {pairs name} {
     set found {}
