@@ -103,13 +103,18 @@ proc ring {layer x1 y1 x2 y2 width} {
 }
 
 # Tap ring: 0.29 um of diffusion, li and metal1 over a 0.17 um contact row.
+# The contacts stop short of the corners, where the tap and li could not
+# enclose them by 0.12 um and 0.08 um in one direction.
 proc tap_ring {diffusion contact x1 y1 x2 y2} {
     ring $diffusion $x1 $y1 $x2 $y2 290
     ring li         $x1 $y1 $x2 $y2 290
     ring m1         $x1 $y1 $x2 $y2 290
-    set inner [list [expr {$x1 + 60}] [expr {$y1 + 60}] [expr {$x2 - 60}] [expr {$y2 - 60}]]
-    ring $contact {*}$inner 170
-    ring mcon     {*}$inner 170
+    foreach layer [list $contact mcon] {
+        rect $layer [expr {$x1 + 500}] [expr {$y1 + 60}]  [expr {$x2 - 500}] [expr {$y1 + 230}]
+        rect $layer [expr {$x1 + 500}] [expr {$y2 - 230}] [expr {$x2 - 500}] [expr {$y2 - 60}]
+        rect $layer [expr {$x1 + 60}]  [expr {$y1 + 500}] [expr {$x1 + 230}] [expr {$y2 - 500}]
+        rect $layer [expr {$x2 - 230}] [expr {$y1 + 500}] [expr {$x2 - 60}]  [expr {$y2 - 500}]
+    }
 }
 
 # Via areas as Magic draws them: the cut plus its own metal enclosure.
@@ -119,55 +124,79 @@ proc via {type x y} {
     centred $type $x $y $::via_size($type) $::via_size($type)
 }
 
+# Via1 on a 0.23 um metal1 stripe, which is narrower than the via: a pad
+# gives the 0.03 um enclosure along the stripe.
+proc stripe_via {x y direction} {
+    if {$direction eq "vertical"} {
+        centred m1 $x $y 260 320
+    } else {
+        centred m1 $x $y 320 260
+    }
+    via via1 $x $y
+}
+
 proc label_port {name layer x y index} {
     box values [um [expr {$x - 100}]] [um [expr {$y - 100}]] [um [expr {$x + 100}]] [um [expr {$y + 100}]]
     label $name c $layer
     port make $index
 }
 
-# Moves the selection.
-proc shift {dx dy} {
-    if {$dx} { move [expr {$dx > 0 ? "e" : "w"}] [um [expr {abs($dx)}]] }
-    if {$dy} { move [expr {$dy > 0 ? "n" : "s"}] [um [expr {abs($dy)}]] }
-}
-
 proc to_nm_internal {value} {
     return [expr {round([magic::i2u $value] * 1000.0)}]
+}
+
+proc kit_rule {name} {
+    return [expr {round([dict get $sky130::ruleset $name] * 1000.0)}]
 }
 
 #------------------------------------------------------------------------------
 # Device pocket
 #------------------------------------------------------------------------------
 
-# Places one transistor with its device centre at cx cy and wires it as a
-# diode: the comb at the top spine goes to VINT, the one at the bottom to VG.
-# The source comb is also tied to the guard ring, the isolated p-well tap.
-proc pocket {instance source_side cx cy} {
-    global finger length fingers pitch ring_x ring_y hole_x hole_y
-    global generated
+proc device_parameters {} {
+    global device
+    return [list w [expr {$device(finger) / 1000.0}] l [expr {$device(length) / 1000.0}] \
+                 nf $device(fingers) guard 1 viagl 100 viagr 100]
+}
 
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt $instance \
-        w [expr {$finger / 1000.0}] l [expr {$length / 1000.0}] nf $fingers \
-        guard 1 viagl 100 viagr 100
-    set generated [instance list celldef $instance]
-    lassign [lmap value [cellname list property $generated FIXED_BBOX] {to_nm_internal $value}] llx lly urx ury
-    set ring_x [expr {($urx - $llx) / 2}]
-    set ring_y [expr {($ury - $lly) / 2}]
+# Guard ring centre line of the generated transistor, in nm about its centre.
+proc device_outline {} {
+    box values 0 0 0 0
+    set generated [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt {*}[device_parameters]]
+    return [lmap value [cellname list property $generated FIXED_BBOX] {to_nm_internal $value}]
+}
 
-    # gencell puts the ring's lower left at the box
-    select cell $instance
-    shift [expr {$cx + $llx}] [expr {$cy + $lly}]
-    select clear
+# Places a transistor at cx cy and wires it as a diode. The comb under the
+# top spine goes to VINT, the one under the bottom spine to VG, and the
+# source comb is also tied to the guard ring, the isolated p-well tap.
+proc pocket {instance outline source_side cx cy} {
+    global device
+
+    # gencell puts the ring's lower left corner at the box
+    lassign $outline llx lly
+    set x [expr {$cx + $llx}]
+    set y [expr {$cy + $lly}]
+    box values [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt $instance {*}[device_parameters]
+    if {[instance list celldef $instance] eq ""} {
+        error "transistor $instance was not placed"
+    }
+
+    set fingers $device(fingers)
+    set pitch   $device(pitch)
+    set ring_x  $device(ring_x)
+    set hole_x  $device(hole_x)
+    set hole_y  $device(hole_y)
+    set left    [expr {$cx - $ring_x}]
+    set right   [expr {$cx + $ring_x}]
 
     # spines over the gate contact rows
-    set gate_y [expr {$finger / 2 + 275}]
-    set spine_y(top)    [expr {$cy + $gate_y}]
-    set spine_y(bottom) [expr {$cy - $gate_y}]
+    set spine_y(top)    [expr {$cy + $device(gate_y)}]
+    set spine_y(bottom) [expr {$cy - $device(gate_y)}]
     set drain_side [expr {$source_side eq "top" ? "bottom" : "top"}]
     foreach side {top bottom} {
-        rect m2 [expr {$cx - $ring_x - 200}] [expr {$spine_y($side) - 160}] \
-                [expr {$cx + $ring_x + 200}] [expr {$spine_y($side) + 160}]
+        rect m2 [expr {$left - 200}] [expr {$spine_y($side) - 160}] \
+                [expr {$right + 200}] [expr {$spine_y($side) + 160}]
     }
 
     # even stripes are drains, odd ones sources
@@ -176,31 +205,26 @@ proc pocket {instance source_side cx cy} {
         set side [expr {$k % 2 ? $source_side : $drain_side}]
         set end [expr {$side eq "top" ? $cy - 160 : $cy + 160}]
         rect m2 [expr {$x - 150}] $end [expr {$x + 150}] $spine_y($side)
-        via via1 $x $cy
+        stripe_via $x $cy vertical
     }
 
     # gate to drain
     for {set i 0} {$i < $fingers} {incr i} {
-        set x [expr {$cx + (2 * $i + 1 - $fingers) * $pitch / 2}]
-        via via1 $x $spine_y($drain_side)
+        stripe_via [expr {$cx + (2 * $i + 1 - $fingers) * $pitch / 2}] $spine_y($drain_side) horizontal
     }
 
     # source to guard ring
-    foreach x [list [expr {$cx - $ring_x}] [expr {$cx + $ring_x}]] {
-        via via1 $x $spine_y($source_side)
-    }
+    stripe_via $left $spine_y($source_side) vertical
+    stripe_via $right $spine_y($source_side) vertical
 
     # VINT up on metal3, VG down from metal4
-    set left  [expr {$cx - $ring_x}]
-    set right [expr {$cx + $ring_x}]
     via via2 $left $spine_y(top)
     via via2 $right $spine_y(bottom)
     centred m3 $right $spine_y(bottom) 600 600
     via via3 $right $spine_y(bottom)
 
-    # deep n-well with its n-well ring
-    set hole_x [expr {$ring_x + 85 + 400}]
-    set hole_y [expr {$ring_y + 85 + 400}]
+    # The n-well ring overlaps the deep n-well edge by 1.07 um inside and
+    # 0.43 um outside, against the 1.03 um and 0.4 um rules.
     rect dnwell [expr {$cx - $hole_x - 1070}] [expr {$cy - $hole_y - 1070}] \
                 [expr {$cx + $hole_x + 1070}] [expr {$cy + $hole_y + 1070}]
     ring nwell  [expr {$cx - $hole_x - 1500}] [expr {$cy - $hole_y - 1500}] \
@@ -208,7 +232,7 @@ proc pocket {instance source_side cx cy} {
     tap_ring nsd nsc [expr {$cx - $hole_x - 895}] [expr {$cy - $hole_y - 895}] \
                      [expr {$cx + $hole_x + 895}] [expr {$cy + $hole_y + 895}]
 
-    return [list $left $right $spine_y(top) $spine_y(bottom)]
+    return [dict create vint_x $left vint_y $spine_y(top) vg_x $right vg_y $spine_y(bottom)]
 }
 
 #------------------------------------------------------------------------------
@@ -216,8 +240,7 @@ proc pocket {instance source_side cx cy} {
 #------------------------------------------------------------------------------
 
 proc build {} {
-    global cell sizes gds part
-    global finger length fingers pitch ring_x ring_y hole_x hole_y
+    global cell sizes gds part device
 
     set size [read_sizes $sizes $cell]
     dict with size {}
@@ -230,90 +253,119 @@ proc build {} {
     }
 
     # the schematic's w is the total over all fingers
-    set fingers $nf
-    set width   [to_nm $cell.w $w 10]
-    set length  [to_nm $cell.l $l 10]
-    set finger  [expr {$width / $fingers}]
-    if {$finger * $fingers != $width || $finger % 10} {
-        error "$cell.w / nf = [expr {$w / $nf}] um is not a multiple of 0.01 um"
+    set width [to_nm $cell.w $w 10]
+    set device(fingers) $nf
+    set device(length)  [to_nm $cell.l $l 10]
+    set device(finger)  [expr {$width / $nf}]
+    if {$device(finger) * $nf != $width || $device(finger) % 10} {
+        error "$cell.w / nf = [expr {double($w) / $nf}] um is not a multiple of 0.01 um"
     }
-    if {$finger < 420} {
-        error "$cell.w / nf = [expr {$w / $nf}] um is below the 0.42 um minimum finger"
+    if {$device(finger) < 420} {
+        error "$cell.w / nf = [expr {double($w) / $nf}] um is below the 0.42 um minimum finger"
     }
     set cap_width  [to_nm $cell.cz_w $cz_w 10]
     set cap_length [to_nm $cell.cz_l $cz_l 10]
-    set pitch [expr {$length + 290}]
 
     drc off
     crashbackups stop
     cellname rename (UNNAMED) $cell
 
-    # two pockets, the deep n-wells 6.3 um apart
-    set forward [pocket forward top 0 0]
-    set pocket_x [expr {2 * ($hole_x + 1070) + 6300}]
-    set reverse [pocket reverse bottom $pocket_x 0]
-    set outer_x [expr {$hole_x + 1500}]
-    set outer_y [expr {$hole_y + 1500}]
+    # contact rows as the kit's generator places them
+    set device(pitch)  [expr {$device(length) + 2 * [kit_rule gate_to_diffcont]}]
+    set device(gate_y) [expr {$device(finger) / 2 + [kit_rule gate_to_polycont]}]
+
+    # guard ring, and the n-well hole 0.4 um clear of its p+ tap
+    set outline [device_outline]
+    lassign $outline llx lly urx ury
+    set device(ring_x) [expr {($urx - $llx) / 2}]
+    set device(ring_y) [expr {($ury - $lly) / 2}]
+    set device(hole_x) [expr {$device(ring_x) + 85 + 400}]
+    set device(hole_y) [expr {$device(ring_y) + 85 + 400}]
+
+    #--------------------------------------------------------------------------
+    # Floorplan
+    #--------------------------------------------------------------------------
+
+    # The p+ implant reaches 0.125 um past the substrate ring, so the ring
+    # starts there to keep the cell's box at the origin.
+    set implant     125
+    set inside      [expr {$implant + 290 + 500}]
+    set outer_x     [expr {$device(hole_x) + 1500}]
+    set outer_y     [expr {$device(hole_y) + 1500}]
+    set pocket_step [expr {2 * ($device(hole_x) + 1070) + 6300}]
+    set plate_width [expr {$cap_width + 400}]
+    set forward_x   [expr {$inside + max($outer_x, $plate_width / 2 - $pocket_step / 2)}]
+    set reverse_x   [expr {$forward_x + $pocket_step}]
+    set pocket_y    [expr {$inside + $outer_y}]
+    set middle      [expr {$forward_x + $pocket_step / 2}]
+    set bus4_low    [expr {$pocket_y + $outer_y + 500}]
+    set bus4_top    [expr {$pocket_y + $outer_y + 1300}]
+    set bus3_low    [expr {$pocket_y + $outer_y + 1800}]
+    set cap_x       [expr {$middle - $plate_width / 2}]
+    set cap_y       [expr {$pocket_y + $outer_y + 2500}]
+
+    #--------------------------------------------------------------------------
+    # Pockets
+    #--------------------------------------------------------------------------
+
+    set forward [pocket forward $outline top $forward_x $pocket_y]
+    set reverse [pocket reverse $outline bottom $reverse_x $pocket_y]
 
     # supply bridge between the n-well rings
-    set bridge_left  [expr {$hole_x + 605}]
-    set bridge_right [expr {$pocket_x - $hole_x - 605}]
-    rect m1 $bridge_left -250 $bridge_right 250
-    label_port VDD m1 [expr {$pocket_x / 2}] 0 3
+    rect m1 [expr {$forward_x + $device(hole_x) + 605}] [expr {$pocket_y - 250}] \
+            [expr {$reverse_x - $device(hole_x) - 605}] [expr {$pocket_y + 250}]
+    label_port VDD m1 $middle $pocket_y 3
 
-    # buses under the cap, metal4 below metal3
-    set middle   [expr {$pocket_x / 2}]
-    set bus4_low [expr {$outer_y + 500}]
-    set bus4_top [expr {$outer_y + 1300}]
-    set bus3_low [expr {$outer_y + 1800}]
-    set cap_y    [expr {$outer_y + 2500}]
-    set bus3_top [expr {$cap_y + 100}]
+    #--------------------------------------------------------------------------
+    # C_Z and buses
+    #--------------------------------------------------------------------------
 
-    set vint_x [list [lindex $forward 0] [lindex $reverse 0]]
-    set vg_x   [list [lindex $forward 1] [lindex $reverse 1]]
-    foreach x $vint_x y [list [lindex $forward 2] [lindex $reverse 2]] {
-        rect m3 [expr {$x - 300}] [expr {$y - 300}] [expr {$x + 300}] $bus3_top
-    }
-    foreach x $vg_x y [list [lindex $forward 3] [lindex $reverse 3]] {
-        rect m4 [expr {$x - 300}] [expr {$y - 300}] [expr {$x + 300}] $bus4_top
-    }
-    rect m3 [expr {[lindex $vint_x 0] - 300}] $bus3_low [expr {[lindex $vint_x 1] + 300}] $bus3_top
-    rect m4 [expr {[lindex $vg_x 0] - 300}] $bus4_low [expr {[lindex $vg_x 1] + 300}] $bus4_top
-    label_port VINT m3 $middle [expr {($bus3_low + $cap_y) / 2}] 1
-    label_port VG m4 [expr {[lindex $vg_x 0]}] [expr {($bus4_low + $bus4_top) / 2}] 2
-
-    # C_Z, centred over the pockets
-    set cap_x [expr {$middle - ($cap_width + 400) / 2}]
     box values [um $cap_x] [um $cap_y] [um $cap_x] [um $cap_y]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cz \
         w [expr {$cap_width / 1000.0}] l [expr {$cap_length / 1000.0}]
+    if {[instance list celldef cz] eq ""} {
+        error "C_Z was not placed"
+    }
     select cell cz
-    lassign [box values] llx lly urx ury
+    lassign [lmap value [box values] {to_nm_internal $value}] cap_left cap_bottom cap_right cap_top
     select clear
-    set cap_right [to_nm_internal $urx]
-    set cap_top   [to_nm_internal $ury]
 
-    # top plate tap, from the metal4 bus through the metal3 bus
-    rect m4 [expr {$middle - 300}] $bus4_low [expr {$middle + 300}] [expr {$cap_y + 395 + 600}]
+    # VINT bus on metal3 into the bottom plate
+    foreach pocket [list $forward $reverse] {
+        dict with pocket {
+            rect m3 [expr {$vint_x - 300}] [expr {$vint_y - 300}] [expr {$vint_x + 300}] [expr {$cap_y + 100}]
+        }
+    }
+    rect m3 [expr {[dict get $forward vint_x] - 300}] $bus3_low \
+            [expr {[dict get $reverse vint_x] + 300}] [expr {$cap_y + 100}]
+    label_port VINT m3 $middle [expr {($bus3_low + $cap_y) / 2}] 1
 
-    # substrate ring
-    set ring_left   [expr {min(-$outer_x, $cap_x) - 790}]
-    set ring_bottom [expr {-$outer_y - 790}]
-    set ring_right  [expr {max($pocket_x + $outer_x, $cap_right) + 790}]
-    set ring_top    [expr {$cap_top + 790}]
-    tap_ring psd psc $ring_left $ring_bottom $ring_right $ring_top
-    label_port VSS m1 $middle [expr {$ring_bottom + 145}] 4
+    # VG bus on metal4, below the VINT bus, up into the top plate
+    foreach pocket [list $forward $reverse] {
+        dict with pocket {
+            rect m4 [expr {$vg_x - 300}] [expr {$vg_y - 300}] [expr {$vg_x + 300}] $bus4_top
+        }
+    }
+    rect m4 [expr {[dict get $forward vg_x] - 300}] $bus4_low \
+            [expr {[dict get $reverse vg_x] + 300}] $bus4_top
+    rect m4 [expr {$middle - 300}] $bus4_low [expr {$middle + 300}] [expr {$cap_y + 995}]
+    label_port VG m4 [dict get $forward vg_x] [expr {($bus4_low + $bus4_top) / 2}] 2
 
-    # origin at the lower left
-    box values [um $ring_left] [um $ring_bottom] [um $ring_right] [um $ring_top]
-    select area
-    shift [expr {-$ring_left}] [expr {-$ring_bottom}]
-    select clear
+    #--------------------------------------------------------------------------
+    # Substrate ring
+    #--------------------------------------------------------------------------
+
+    set ring_right [expr {max($reverse_x + $outer_x, $cap_right) + 500 + 290}]
+    set ring_top   [expr {$cap_top + 500 + 290}]
+    tap_ring psd psc $implant $implant $ring_right $ring_top
+    label_port VSS m1 $middle [expr {$implant + 145}] 4
+    set width  [expr {$ring_right + $implant}]
+    set height [expr {$ring_top + $implant}]
 
     file mkdir [file dirname $gds]
     gds write $part
     file rename -force $part $gds
-    puts "wrote $gds, [expr {($ring_right - $ring_left) / 1000.0}] x [expr {($ring_top - $ring_bottom) / 1000.0}] um"
+    puts "wrote $gds, [expr {$width / 1000.0}] x [expr {$height / 1000.0}] um"
 }
 
 if {[catch build message]} {

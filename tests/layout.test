@@ -1,0 +1,46 @@
+#==============================================================================
+# layout.test   layout generators refuse bad sizes
+#==============================================================================
+
+source [file join [pwd] tests common.tcl]
+
+set folder [scratch layout]
+set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+
+# Runs the generator in a scratch copy of the project, whose sizes file is
+# the given text, or absent when text is empty.
+proc generate {name text} {
+    set root [file join $::folder $name]
+    file mkdir [file join $root layout] [file join $root netlist]
+    file copy -force layout/pseudo_resistor.tcl [file join $root layout]
+    if {$text ne ""} {
+        write_file [file join $root netlist sizes.tcl] $text
+    }
+    set status [catch {exec magic -dnull -noconsole -rcfile $::magicrc \
+        [file join $root layout pseudo_resistor.tcl] </dev/null 2>@1} output]
+    list $status $output [glob -nocomplain -directory [file join $root build gds] *]
+}
+
+set good [read_file netlist/sizes.tcl]
+
+test layout-1.1 {a missing sizes file fails and leaves no GDS} -body {
+    lassign [generate missing ""] status output files
+    list $status [string match "*sizes file*missing*" $output] $files
+} -result {1 1 {}}
+
+test layout-1.2 {a missing size fails and names it} -body {
+    lassign [generate short [regsub -line {^pseudo_resistor\.cz_l.*$} $good ""]] status output files
+    list $status [string match "*pseudo_resistor.cz_l*" $output] $files
+} -result {1 1 {}}
+
+test layout-1.3 {a garbled size fails} -body {
+    lassign [generate garbled [string map {"pseudo_resistor.l        1" "pseudo_resistor.l        1u"} $good]] status output files
+    list $status [string match "*not a number*" $output] $files
+} -result {1 1 {}}
+
+test layout-1.4 {a width below the finger minimum fails} -body {
+    lassign [generate narrow [string map {"pseudo_resistor.nf       1" "pseudo_resistor.nf       16"} $good]] status output files
+    list $status [string match "*0.42 um*" $output] $files
+} -result {1 1 {}}
+
+cleanupTests
