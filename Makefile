@@ -9,9 +9,25 @@ CONFIG  := signoff/channel.toml
 CELLS   := pseudo_resistor
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sizes layout signoff unit test clean
+.PHONY: all tables sizes layout signoff unit test clean
 
-all: sizes layout signoff
+all: tables sizes layout signoff
+
+#------------------------------------------------------------------------------
+# gm/ID tables
+#------------------------------------------------------------------------------
+
+DEVICES       := nfet_01v8 nfet_01v8_lvt pfet_01v8
+TABLE_CORNERS := tt_27 ss_85 ff_85 ss_0 ff_0 sf_0 fs_85
+TABLES        := $(foreach device,$(DEVICES),$(foreach corner,$(TABLE_CORNERS),gmid/tables/$(device).$(corner).txt))
+
+tables: gmid/summary.txt
+
+gmid/summary.txt: $(TABLES) gmid/summary.tcl sizer/gmid.tcl
+	tclsh gmid/summary.tcl $@
+
+gmid/tables/%.txt: gmid/sweep.tcl gmid/corners.txt sizer/spice.tcl
+	tclsh gmid/sweep.tcl $(word 1,$(subst ., ,$*)) $(word 2,$(subst ., ,$*)) $@ build/gmid/$*
 
 #------------------------------------------------------------------------------
 # Sizing and netlists

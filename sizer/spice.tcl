@@ -179,7 +179,7 @@ proc spice::run {folder name deck} {
 proc spice::values {log names} {
     set found [dict create]
     foreach line [split $log \n] {
-        if {[regexp {^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+        if {[regexp {^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)(\s+(from|at|targ|trig)=.*)?\s*$} $line -> name value]} {
             dict lappend found [string tolower $name] $value
         }
     }

@@ -8,17 +8,19 @@ package require tcltest 2.5
 
 cd [file dirname [file dirname [file normalize [info script]]]]
 
-set passed  0
-set failed  0
-set skipped 0
-set broken  {}
+# Totals live in their own namespace, because the suites run at global level.
+namespace eval runner {
+    variable passed  0
+    variable failed  0
+    variable skipped 0
+}
 
 # totals of each suite
 proc tcltest::cleanupTestsHook {} {
     variable numTests
-    incr ::passed  $numTests(Passed)
-    incr ::failed  $numTests(Failed)
-    incr ::skipped $numTests(Skipped)
+    incr ::runner::passed  $numTests(Passed)
+    incr ::runner::failed  $numTests(Failed)
+    incr ::runner::skipped $numTests(Skipped)
 }
 
 tcltest::configure -verbose e
@@ -29,14 +31,13 @@ foreach suite [lsort [glob -nocomplain tests/*.test]] {
     puts "== $suite"
     if {[catch {uplevel #0 [list source $suite]} message]} {
         puts "suite $suite stopped: $message"
-        lappend broken $suite
-        incr failed
+        incr ::runner::failed
     }
 }
 
-if {$passed + $failed == 0} {
+if {$::runner::passed + $::runner::failed == 0} {
     puts "no test ran"
-    incr failed
+    incr ::runner::failed
 }
-puts "tests: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+puts "tests: $::runner::passed passed, $::runner::failed failed"
+exit [expr {$::runner::failed > 0}]

@@ -1,0 +1,155 @@
+#==============================================================================
+# gmid.tcl   gm/ID table reader and interpolation
+#==============================================================================
+
+namespace eval gmid {
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+#------------------------------------------------------------------------------
+# Reading
+#------------------------------------------------------------------------------
+
+# Returns a dict with the file, its column names and, per length, the rows
+# in file order.
+proc gmid::load {path} {
+    variable number
+    if {![file isfile $path]} {
+        error "gm/ID table $path does not exist"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set columns {}
+    set lengths [dict create]
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {$columns eq ""} {
+            set columns $line
+            if {[lindex $columns 0] ne "l_um"} {
+                error "$path:$line_number: the column line must start with l_um"
+            }
+            continue
+        }
+        if {[llength $line] != [llength $columns]} {
+            error "$path:$line_number: [llength $line] fields where [llength $columns] columns are named"
+        }
+        foreach field $line name $columns {
+            if {![regexp $number $field]} {
+                error "$path:$line_number: $name is '$field', not a number"
+            }
+        }
+        dict lappend lengths [expr {double([lindex $line 0])}] $line
+    }
+    if {$columns eq "" || [dict size $lengths] == 0} {
+        error "gm/ID table $path holds no rows"
+    }
+    dict create file $path columns $columns lengths $lengths
+}
+
+proc gmid::column {table name} {
+    set index [lsearch -exact [dict get $table columns] $name]
+    if {$index < 0} {
+        error "gm/ID table [dict get $table file] has no column $name"
+    }
+    return $index
+}
+
+proc gmid::rows {table length} {
+    set key [expr {double($length)}]
+    if {![dict exists $table lengths $key]} {
+        error "gm/ID table [dict get $table file] has no length $length um (has [join [dict keys [dict get $table lengths]] {, }])"
+    }
+    dict get $table lengths $key
+}
+
+#------------------------------------------------------------------------------
+# Interpolation
+#------------------------------------------------------------------------------
+
+# Linear interpolation over xs, which may rise or fall but must be strictly
+# monotonic. A value outside the range of xs is an error.
+proc gmid::interpolate {xs ys x what} {
+    set count [llength $xs]
+    if {$count < 2} {
+        error "$what needs two rows or more"
+    }
+    set rising [expr {[lindex $xs end] > [lindex $xs 0]}]
+    for {set i 1} {$i < $count} {incr i} {
+        set step [expr {[lindex $xs $i] - [lindex $xs $i-1]}]
+        if {$rising ? $step <= 0 : $step >= 0} {
+            error "$what is not monotonic"
+        }
+    }
+    set low [expr {min([lindex $xs 0], [lindex $xs end])}]
+    set high [expr {max([lindex $xs 0], [lindex $xs end])}]
+    if {$x < $low || $x > $high} {
+        error "$what: $x lies outside the table ($low to $high)"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        set x0 [lindex $xs $i-1]
+        set x1 [lindex $xs $i]
+        if {($x - $x0) * ($x - $x1) <= 0} {
+            set y0 [lindex $ys $i-1]
+            set y1 [lindex $ys $i]
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
+        }
+    }
+    error "$what: $x was not bracketed"
+}
+
+# A column at a given V_GS.
+proc gmid::at_vgs {table length vgs name} {
+    set x [column $table vgs_v]
+    set y [column $table $name]
+    set xs {}
+    set ys {}
+    foreach row [rows $table $length] {
+        lappend xs [lindex $row $x]
+        lappend ys [lindex $row $y]
+    }
+    interpolate $xs $ys $vgs "$name by V_GS at L = $length um in [dict get $table file]"
+}
+
+# A column at a given value of another column, on the monotonic tail of the
+# sweep: from the highest V_GS back to where the other column turns. For
+# gm/ID this is the branch of strong inversion, and some pfet tables have a
+# shallow second peak in weak inversion that it leaves out.
+proc gmid::by {table length xname x name} {
+    set xi [column $table $xname]
+    set yi [column $table $name]
+    set rows [rows $table $length]
+    set first [expr {[llength $rows] - 1}]
+    if {$first > 0} {
+        set falling [expr {[lindex $rows $first-1 $xi] > [lindex $rows $first $xi]}]
+        while {$first > 0} {
+            set before [lindex $rows $first-1 $xi]
+            set here [lindex $rows $first $xi]
+            if {$falling ? $before <= $here : $before >= $here} {
+                break
+            }
+            incr first -1
+        }
+    }
+    set xs {}
+    set ys {}
+    foreach row [lrange $rows $first end] {
+        lappend xs [lindex $row $xi]
+        lappend ys [lindex $row $yi]
+    }
+    interpolate $xs $ys $x "$name by $xname at L = $length um in [dict get $table file]"
+}
+
+proc gmid::at_gm_id {table length gm_id name} {
+    by $table $length gm_id $gm_id $name
+}
+
+proc gmid::at_id_w {table length id_w name} {
+    by $table $length id_w $id_w $name
+}

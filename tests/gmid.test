@@ -1,0 +1,132 @@
+#==============================================================================
+# gmid.test   gm/ID table reader and interpolation
+#==============================================================================
+
+source [file join [pwd] tests common.tcl]
+source [file join [pwd] sizer gmid.tcl]
+
+set folder [scratch gmid]
+set small [gmid::load tests/cases/gmid_small.txt]
+set case [read_file tests/cases/gmid_small.txt]
+
+#------------------------------------------------------------------------------
+# Values
+#------------------------------------------------------------------------------
+
+test gmid-1.1 {a stored point comes back unchanged} -body {
+    near [gmid::at_vgs $small 0.5 0.6 id_w] 2e-6 1e-12
+} -result 1
+
+test gmid-1.2 {by V_GS, between two unequal rows: 0.5 + 0.25 x 0.5 fF} -body {
+    gmid::at_vgs $small 0.5 0.7 cgg_w
+} -result 3.25e-15
+
+test gmid-1.3 {by gm/ID, which falls with V_GS: halfway from 20 to 10} -body {
+    gmid::at_gm_id $small 0.5 15 cgg_w
+} -result 3.25e-15
+
+test gmid-1.4 {by gm/ID, a quarter of the way from 30 to 20} -body {
+    format %.4g [gmid::at_gm_id $small 0.5 27.5 id_w]
+} -result 5.75e-07
+
+test gmid-1.5 {interpolation takes rising and falling abscissae alike} -body {
+    list [gmid::interpolate {1 3} {10 30} 2.5 rising] [gmid::interpolate {3 1} {30 10} 2.5 falling]
+} -result {25.0 25.0}
+
+# 0.6 + 0.2 x (6 - 2) / (10 - 2)
+test gmid-1.8 {by I_D/W, which rises with V_GS} -body {
+    format %.4g [gmid::at_id_w $small 0.5 6e-6 vgs_v]
+} -result 0.7
+
+test gmid-1.6 {the other length is kept apart} -body {
+    gmid::at_vgs $small 1 0.3 cgg_w
+} -result 3e-15
+
+test gmid-1.7 {every committed table loads and answers at gm/ID = 10} -body {
+    set failed {}
+    foreach path [lsort [glob gmid/tables/*.txt]] {
+        set table [gmid::load $path]
+        foreach length {0.15 0.25 0.5 1 2 4} {
+            if {[catch {gmid::at_gm_id $table $length 10 id_w} message]} {
+                lappend failed $message
+            }
+        }
+    }
+    set failed
+} -result {}
+
+#------------------------------------------------------------------------------
+# Bad input
+#------------------------------------------------------------------------------
+
+test gmid-2.1 {a missing file is refused} -body {
+    gmid::load [file join $folder none.txt]
+} -returnCodes error -match glob -result {*does not exist*}
+
+test gmid-2.2 {a missing column is refused} -body {
+    gmid::at_vgs $small 0.5 0.5 gm_gds
+} -returnCodes error -match glob -result {*has no column gm_gds*}
+
+test gmid-2.3 {a non-numeric field is refused with its line} -body {
+    gmid::load [write_file [file join $folder garbled.txt] [string map {"3.0e-15" "3.0e-l5"} $case]]
+} -returnCodes error -match glob -result {*garbled.txt:9: cgg_w is '3.0e-l5'*}
+
+test gmid-2.4 {a short row is refused} -body {
+    gmid::load [write_file [file join $folder short.txt] [string map {"1 0.4 5.0e-8 31.0 4.0e-15" "1 0.4 5.0e-8 31.0"} $case]]
+} -returnCodes error -match glob -result {*4 fields where 5 columns*}
+
+test gmid-2.5 {a V_GS past the last row is refused} -body {
+    gmid::at_vgs $small 0.5 0.81 id_w
+} -returnCodes error -match glob -result {*0.81 lies outside the table*}
+
+test gmid-2.6 {a gm/ID above the strong-inversion branch is refused} -body {
+    gmid::at_gm_id $small 0.5 30.5 id_w
+} -returnCodes error -match glob -result {*30.5 lies outside the table*}
+
+test gmid-2.7 {a length the table lacks is refused} -body {
+    gmid::at_vgs $small 2 0.4 id_w
+} -returnCodes error -match glob -result {*has no length 2 um*}
+
+test gmid-2.8 {a table with no rows is refused} -body {
+    gmid::load [write_file [file join $folder empty.txt] "# nothing\n"]
+} -returnCodes error -match glob -result {*holds no rows*}
+
+test gmid-2.9 {the sweep refuses an unknown device and writes nothing} -body {
+    set output [file join $folder nokit.txt]
+    set status [catch {exec tclsh gmid/sweep.tcl nokit_nfet tt_27 $output [file join $folder run1]} message]
+    list $status [string match "*not one of*" $message] [file exists $output]
+} -result {1 1 0}
+
+test gmid-2.10 {the sweep refuses an unknown table corner and writes nothing} -body {
+    set output [file join $folder hot.txt]
+    set status [catch {exec tclsh gmid/sweep.tcl nfet_01v8 hot_125 $output [file join $folder run2]} message]
+    list $status [string match "*no table corner named hot_125*" $message] [file exists $output]
+} -result {1 1 0}
+
+#------------------------------------------------------------------------------
+# Second simulation
+#------------------------------------------------------------------------------
+
+# One operating point of nfet_01v8_lvt at L = 0.5 um and tt, with C_gg taken
+# from the gate current of a 10 mV ramp in a transient run rather than from
+# the table's small-signal run.
+test gmid-3.1 {a fresh ngspice point agrees with the committed table within 1 %} -body {
+    set table [gmid::load gmid/tables/nfet_01v8_lvt.tt_27.txt]
+    set corner [spice::corner [spice::corners signoff/channel.limits.toml] tt]
+    set model sky130_fd_pr__nfet_01v8_lvt
+    set deck [join [list "one point" {*}[spice::model_lines $corner] ".temp 27" \
+        "vd d 0 0.9" "vg g 0 pwl(0 0.6 20n 0.6 30n 0.61 60n 0.61)" \
+        "xm d g 0 0 $model w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58" \
+        .control op "let id = @m.xm.m$model\[id\]" "let gm = @m.xm.m$model\[gm\]" "print id gm" \
+        "tran 0.1n 60n" "meas tran ig avg i(vg) from=22n to=28n" ".endc" .end] \n]
+    set log [spice::run [file join $folder point] point $deck]
+    set values [spice::values $log {id gm ig}]
+    set id_w [expr {[dict get $values id] / 10.0}]
+    set gm_id [expr {[dict get $values gm] / [dict get $values id]}]
+    set cgg_w [expr {abs([dict get $values ig]) / (0.01 / 10e-9) / 10.0}]
+    list [near $id_w [gmid::at_vgs $table 0.5 0.6 id_w] 0.01] \
+         [near $gm_id [gmid::at_vgs $table 0.5 0.6 gm_id] 0.01] \
+         [near $cgg_w [gmid::at_vgs $table 0.5 0.6 cgg_w] 0.01]
+} -result {1 1 1}
+
+cleanupTests

@@ -22,6 +22,10 @@ The table lists the cells built so far.
 |---|---|---|---|
 | pseudo_resistor | netlist/pseudo_resistor.spice | layout/pseudo_resistor.tcl | bench/pseudo_resistor.sp |
 
+The sizer stands on gm/ID tables of nfet_01v8, nfet_01v8_lvt and pfet_01v8,
+one file per device and device corner (process and temperature), written by
+gmid/sweep.tcl and read through sizer/gmid.tcl.
+
 Every row, cell and fault of the specification that is not met or not built
 yet is listed in signoff/pending, which CI prints at its end.
 
@@ -34,6 +38,10 @@ yet is listed in signoff/pending, which CI prints at its end.
 
 `make sizes` alone reruns the sizer. Its outputs in netlist/ are committed,
 and a test checks them against a rebuild.
+
+`make tables -j8` rebuilds the gm/ID tables in gmid/tables/ and their
+summary gmid/summary.txt. It is not part of CI, which compares one point of
+the tables with a fresh ngspice run instead.
 
 ## 3. Sign-off
 
