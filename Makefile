@@ -17,7 +17,7 @@ all: tables sizes layout signoff
 # gm/ID tables
 #------------------------------------------------------------------------------
 
-DEVICES       := nfet_01v8 nfet_01v8_lvt pfet_01v8
+DEVICES       := nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt
 TABLE_CORNERS := tt_27 ss_85 ff_85 ss_0 ff_0 sf_0 fs_85
 TABLES        := $(foreach device,$(DEVICES),$(foreach corner,$(TABLE_CORNERS),gmid/tables/$(device).$(corner).txt))
 

@@ -10,7 +10,7 @@ source [file join $root sizer gmid.tcl]
 
 set id_w    10e-6
 set area    250.0
-set lengths {0.15 0.25 0.5 1 2 4}
+set lengths {0.15 0.25 0.35 0.5 1 2 4}
 
 if {[llength $argv] != 1} {
     puts stderr "usage: summary.tcl OUTPUT_FILE"
@@ -32,6 +32,9 @@ if {[catch {
         lassign [split [file rootname [file tail $path]] .] device corner
         set table [gmid::load $path]
         foreach length $lengths {
+            if {[catch {gmid::rows $table $length}]} {
+                continue
+            }
             # a long pfet may not reach 10 uA/um within the supply
             if {[catch {gmid::at_id_w $table $length $id_w vgs_v} vgs]} {
                 if {![string match "*outside the table*" $vgs]} {

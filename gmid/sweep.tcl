@@ -9,8 +9,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizer spice.tcl]
 
 namespace eval sweep {
-    variable devices {nfet_01v8 nfet_01v8_lvt pfet_01v8}
-    variable lengths {0.15 0.25 0.5 1 2 4}
+    variable devices {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt}
+    variable lengths [dict create \
+        nfet_01v8     {0.15 0.25 0.5 1 2 4} \
+        nfet_01v8_lvt {0.15 0.25 0.5 1 2 4} \
+        pfet_01v8     {0.15 0.25 0.5 1 2 4} \
+        pfet_01v8_lvt {0.35 0.5 1 2 4}]
     variable width   10
     variable vds     0.9
     variable vds_lin 0.01
@@ -86,10 +90,11 @@ proc sweep::deck {device corner} {
     set junction [expr {$width * 0.29}]
     set perimeter [expr {2 * ($width + 0.29)}]
     set geometry "w=$width l={len} nf=1 ad=$junction as=$junction pd=$perimeter ps=$perimeter"
+    set device_lengths [dict get $lengths $device]
 
     set lines [list "gm/ID sweep of $device at [dict get $corner process], [dict get $corner temp] C"]
     lappend lines {*}[spice::model_lines [dict create process [dict get $corner process] res nom cap nom]]
-    lappend lines ".temp [dict get $corner temp]" ".param len=[lindex $lengths 0]"
+    lappend lines ".temp [dict get $corner temp]" ".param len=[lindex $device_lengths 0]"
 
     # sources and devices
     foreach copy {a b c n e} {
@@ -109,7 +114,7 @@ proc sweep::deck {device corner} {
 
     set omega [expr {2 * $pi * $f_ac}]
     lappend lines .control "set numdgt=10"
-    foreach l $lengths {
+    foreach l $device_lengths {
         lappend lines "alterparam len=$l" reset
         for {set index 0} {$index * $step <= $vgs_max + 1e-9} {incr index} {
             set vgs [format %.3f [expr {$index * $step}]]

@@ -46,7 +46,7 @@ test gmid-1.7 {every committed table loads and answers at gm/ID = 10} -body {
     set failed {}
     foreach path [lsort [glob gmid/tables/*.txt]] {
         set table [gmid::load $path]
-        foreach length {0.15 0.25 0.5 1 2 4} {
+        foreach length [dict keys [dict get $table lengths]] {
             if {[catch {gmid::at_gm_id $table $length 10 id_w} message]} {
                 lappend failed $message
             }

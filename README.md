@@ -22,7 +22,7 @@ The table lists the cells built so far.
 |---|---|---|---|
 | pseudo_resistor | netlist/pseudo_resistor.spice | layout/pseudo_resistor.tcl | bench/pseudo_resistor.sp |
 
-The sizer stands on gm/ID tables of nfet_01v8, nfet_01v8_lvt and pfet_01v8,
+The sizer stands on gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt,
 one file per device and device corner (process and temperature), written by
 gmid/sweep.tcl and read through sizer/gmid.tcl.
 
