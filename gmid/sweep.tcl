@@ -39,7 +39,9 @@ namespace eval sweep {
         vfl_100k    V*um/rtHz
         vfl_500k    V*um/rtHz
         gch_w       S/um
+        gm_gds_lo   -
     }
+    variable vds_low 0.2
 }
 
 #------------------------------------------------------------------------------
@@ -74,12 +76,14 @@ proc sweep::corners {path} {
 
 # Five copies of the device, each with its own sources: a for the operating
 # point and C_gg, b for C_gd and C_db, c for C_gb, n for the drain current
-# noise through a 1 Ohm transresistance, e for the channel conductance.
+# noise through a 1 Ohm transresistance, e for the channel conductance and
+# f for the output conductance at a low V_DS.
 proc sweep::deck {device corner} {
     variable lengths
     variable width
     variable vds
     variable vds_lin
+    variable vds_low
     variable step
     variable vgs_max
     variable f_ac
@@ -97,8 +101,8 @@ proc sweep::deck {device corner} {
     lappend lines ".temp [dict get $corner temp]" ".param len=[lindex $device_lengths 0]"
 
     # sources and devices
-    foreach copy {a b c n e} {
-        set drain [expr {$copy eq "e" ? $vds_lin : $vds}]
+    foreach copy {a b c n e f} {
+        set drain [dict get [dict create a $vds b $vds c $vds n $vds e $vds_lin f $vds_low] $copy]
         set ac_gate  [expr {$copy in {a n} ? " ac 1" : ""}]
         set ac_drain [expr {$copy eq "b" ? " ac 1" : ""}]
         set ac_bulk  [expr {$copy eq "c" ? " ac 1" : ""}]
@@ -107,7 +111,7 @@ proc sweep::deck {device corner} {
             "vb$copy b$copy 0 dc 0$ac_bulk"
     }
     lappend lines "vmeas sn dn 0" "hout out 0 vmeas 1"
-    foreach copy {a b c e} {
+    foreach copy {a b c e f} {
         lappend lines "x$copy s$copy g$copy 0 b$copy $model $geometry"
     }
     lappend lines "xn dn gn 0 bn $model $geometry"
@@ -120,13 +124,14 @@ proc sweep::deck {device corner} {
             set vgs [format %.3f [expr {$index * $step}]]
             set gate [expr {$sign * $vgs}]
             lappend lines "echo pt $l $vgs" "destroy all"
-            foreach copy {a b c n e} {
+            foreach copy {a b c n e f} {
                 lappend lines "alter vg$copy dc = $gate"
             }
             lappend lines op \
                 "let id = abs(@m.xa.m$model\[id\])" "let gm = @m.xa.m$model\[gm\]" \
                 "let gds = @m.xa.m$model\[gds\]" "let ie = abs(@m.xe.m$model\[id\])" \
-                "print id gm gds ie" \
+                "let gmf = @m.xf.m$model\[gm\]" "let gdsf = @m.xf.m$model\[gds\]" \
+                "print id gm gds ie gmf gdsf" \
                 "ac lin 1 $f_ac $f_ac" \
                 "let cgg = abs(imag(i(vga))) / $omega" "let cgd = abs(imag(i(vgb))) / $omega" \
                 "let cdb = abs(imag(i(vbb))) / $omega" "let cgb = abs(imag(i(vgc))) / $omega" \
@@ -150,7 +155,7 @@ proc sweep::rows {log device temp} {
     variable vds_lin
     variable k
     variable pi
-    set names {id gm gds ie cgg cgd cdb cgb s100 s500 sw}
+    set names {id gm gds ie gmf gdsf cgg cgd cdb cgb s100 s500 sw}
     set rows {}
     set point ""
     foreach line [split $log \n] {
@@ -177,7 +182,7 @@ proc sweep::row {point device temp} {
     variable vds_lin
     variable k
     variable pi
-    foreach name {id gm gds ie cgg cgd cdb cgb s100 s500 sw} {
+    foreach name {id gm gds ie gmf gdsf cgg cgd cdb cgb s100 s500 sw} {
         if {![dict exists $point $name] || ![string is double -strict [dict get $point $name]]} {
             error "point [dict get $point l] um, [dict get $point vgs] V has no numeric $name"
         }
@@ -197,7 +202,7 @@ proc sweep::row {point device temp} {
         [expr {$gm / (2 * $pi * max($cgg, 1e-30))}] \
         [expr {$cgg / $width}] [expr {$cgd / $width}] [expr {$cgb / $width}] [expr {$cdb / $width}] \
         [expr {$white / (4 * $k * ($temp + 273.15) * $gm_safe)}] {*}$flicker \
-        [expr {$ie / ($vds_lin * $width)}]
+        [expr {$ie / ($vds_lin * $width)}] [expr {$gmf / max($gdsf, 1e-30)}]
 }
 
 #------------------------------------------------------------------------------
@@ -209,6 +214,7 @@ proc sweep::table_text {device name corner rows} {
     variable width
     variable vds
     variable vds_lin
+    variable vds_low
     set sign_note [expr {[string match p* $device] ? "magnitudes of V_SG, V_SD and I_D" : "V_SB = 0"}]
     set lines [list \
         "#==============================================================================" \
@@ -217,7 +223,7 @@ proc sweep::table_text {device name corner rows} {
         "# device   sky130_fd_pr__$device" \
         "# models   sky130A/libs.tech/combined/sky130.lib.spice, section [dict get $corner process]" \
         "# corner   $name: process [dict get $corner process], [dict get $corner temp] C, serves [join [dict get $corner serves] {, }]" \
-        "# bias     W = $width um, nf = 1, V_DS = $vds V, gch_w at V_DS = $vds_lin V, $sign_note" \
+        "# bias     W = $width um, nf = 1, V_DS = $vds V, gch_w at V_DS = $vds_lin V, gm_gds_lo at V_DS = $vds_low V, $sign_note" \
         "# noise    gamma = S_id(1 GHz) / (4 k T gm), vfl = 1/f part of the input noise times sqrt(W L)"]
     set names {}
     set units {}

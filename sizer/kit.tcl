@@ -21,11 +21,29 @@ proc kit::parameter {file name} {
     return [expr {double($value)}]
 }
 
-# MIM capacitance per area (F/um2) and edge growth (um) at the nominal corner
-proc kit::mim {} {
-    set ca [parameter parameters_cap_nom.spice sw_cap_mim_ca]
-    set dw [expr {[parameter parameters_cap_nom.spice sw_cap_mim_dw] * 1e6}]
+# MIM capacitance per area (F/um2) and edge growth (um) at a cap corner
+proc kit::mim {{corner nom}} {
+    set ca [corner_value parameters_cap_$corner.spice sw_cap_mim_ca]
+    set dw [expr {[corner_value parameters_cap_$corner.spice sw_cap_mim_dw] * 1e6}]
     list $ca $dw
+}
+
+# The kit writes each corner as {nominal+corner_factor*step}, and every
+# section of its library sets corner_factor to 1.
+proc kit::corner_value {file name} {
+    set path [spice::pdk_root]/libs.tech/combined/continuous/$file
+    if {![file isfile $path]} {
+        error "the kit has no parameter file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
+    set pattern [format {(?n)^\.param\s+%s\s*=\s*\{(%s)\+corner_factor\*(%s)\}} $name $number $number]
+    if {![regexp $pattern $text -> base step]} {
+        error "$path has no corner form for .param $name"
+    }
+    expr {double($base) + double($step)}
 }
 
 # side of a square cap_mim_m3_1 of capacitance c

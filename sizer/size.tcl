@@ -6,7 +6,8 @@
 package require Tcl 8.6
 
 set here [file dirname [file normalize [info script]]]
-foreach part {targets spice kit servo pseudo_resistor} {
+set ::sizer_root [file dirname $here]
+foreach part {targets spice kit gmid servo pseudo_resistor amplifier} {
     source [file join $here $part.tcl]
 }
 
@@ -48,6 +49,45 @@ proc sizer::report_text {targets pr servo_rows} {
     foreach row $servo_rows {
         lappend lines [format "  %-8s %-8s %-12.4g %-12.4g %.1f" {*}$row]
     }
+    join $lines \n
+}
+
+# A0 predictions at the typical and slow corners
+proc sizer::amplifier_report {targets sizes} {
+    set c_other_min [expr {[targets::number $targets amp.c_stray] + [targets::number $targets servo.cz] \
+        + [targets::number $targets amp.c_e_min] + [targets::number $targets amp.c_wiring]}]
+    set c_other_max [expr {$c_other_min - [targets::number $targets amp.c_e_min] \
+        + [targets::number $targets amp.c_e_max] + [targets::number $targets amp.c_bank]}]
+    set lines [list "# TIA amplifier A0, predictions" \
+        [format "# %-22s %-12s %-12s %s" figure tt slow unit]]
+    set columns {}
+    foreach {corner res cap} {tt_27 nom nom ss_85 high low} {
+        set model [amplifier::stages $targets $sizes $corner $res $cap]
+        set c_in [dict get $model c_in]
+        set low  [amplifier::tia_loop $model [expr {$c_other_min + $c_in}]]
+        set high [amplifier::tia_loop $model [expr {$c_other_max + $c_in}]]
+        lappend columns [list \
+            gm_pair_ms      [expr {[dict get $model gm1] * 1e3}] \
+            a1              [dict get $model a1] \
+            c_in_pf         [expr {$c_in * 1e12}] \
+            c_m_pf          [expr {[dict get $model c_m] * 1e12}] \
+            gm_fold_ms      [expr {[dict get $model gm2_eff] * 1e3}] \
+            gbw_mhz         [expr {[dict get $model gbw] / 1e6}] \
+            p1_mhz          [expr {[dict get $model p1] / 1e6}] \
+            p_out_mhz       [expr {[dict get $model p_out] / 1e6}] \
+            f_c_cvg_min_mhz [expr {[dict get $low f_c] / 1e6}] \
+            pm_cvg_min_deg  [dict get $low pm] \
+            f_c_cvg_max_mhz [expr {[dict get $high f_c] / 1e6}] \
+            pm_cvg_max_deg  [dict get $high pm] \
+            en_100k_nv      [expr {[dict get $model en_100k] * 1e9}] \
+            en_500k_nv      [expr {[dict get $model en_500k] * 1e9}]]
+    }
+    set units {mS - pF pF mS MHz MHz MHz MHz deg MHz deg nV/rtHz nV/rtHz}
+    foreach {name typical} [lindex $columns 0] {name slow} [lindex $columns 1] unit $units {
+        lappend lines [format "  %-22s %-12.4g %-12.4g %s" $name $typical $slow $unit]
+    }
+    lappend lines [format "  %-22s %-12.4g %-12s %s" supply_ma [expr {[amplifier::supply $targets $sizes] * 1e3}] - mA]
+    lappend lines [format "  %-22s %-12.0f %-12s %s" area_um2 [amplifier::area $sizes] - um2]
     join $lines \n
 }
 
@@ -119,10 +159,14 @@ proc sizer::main {argv} {
         pseudo_resistor.cz_w [format %.2f $cz_side] \
         pseudo_resistor.cz_l [format %.2f $cz_side]]
 
+    set amp [amplifier::size $targets]
+    set sizes [dict merge $sizes $amp]
+
     write_all $output [dict create \
         sizes.tcl             [sizes_text $sizes] \
         pseudo_resistor.spice [pseudo_resistor::netlist $width $length $cz_side] \
-        report.txt            [report_text $targets $pr $servo_rows]]
+        tia_amp.spice         [amplifier::netlist $amp] \
+        report.txt            [join [list [report_text $targets $pr $servo_rows] [amplifier_report $targets $amp]] \n\n]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

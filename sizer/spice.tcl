@@ -201,3 +201,34 @@ proc spice::values {log names} {
     }
     return $result
 }
+
+#------------------------------------------------------------------------------
+# Benches outside sign-off
+#------------------------------------------------------------------------------
+
+# Runs a bench deck at one corner of the specification with the given
+# netlists, as sign-off would: the kit's models, the corner's temperature
+# and a last .param vdd, which overrides the deck's default.
+proc spice::bench {deck netlists corner folder} {
+    if {![file isfile $deck]} {
+        error "bench deck $deck does not exist"
+    }
+    set handle [open $deck r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[string tolower [string trim $line]] ne ".end"} {
+            lappend body $line
+        }
+    }
+    set text [list "[lindex $lines 0] at [dict get $corner name]" {*}[model_lines $corner] ".temp [dict get $corner temp]"]
+    foreach netlist $netlists {
+        if {![file isfile $netlist]} {
+            error "netlist $netlist does not exist"
+        }
+        lappend text ".include [file normalize $netlist]"
+    }
+    lappend text {*}$body ".param vdd=[dict get $corner vdd]" .end
+    run $folder [file rootname [file tail $deck]] [join $text \n]
+}

@@ -6,10 +6,8 @@ package require tcltest 2.5
 namespace import -force tcltest::*
 
 set root [pwd]
-foreach part {targets spice kit servo pseudo_resistor} {
-    source [file join $root sizer $part.tcl]
-}
 source [file join $root sizer size.tcl]
+source [file join $root sizer compare.tcl]
 
 # a fresh scratch folder under build/test
 proc scratch {name} {
@@ -36,4 +34,9 @@ proc read_file {path} {
 # relative difference, for hand comparisons
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# sizes committed by the sizer
+proc committed_sizes {} {
+    dict create {*}[regsub -all -line {^#.*$} [read_file [file join $::root netlist sizes.tcl]] ""]
 }

@@ -1,0 +1,44 @@
+TIA amplifier open loop
+*==============================================================================
+* tia_open.sp   A0 open-loop gain, GBW and input noise
+*==============================================================================
+
+.param vdd=1.8 iref=10u
+
+* supplies, reference and bias
+vdd  vdd  0 {vdd}
+vss  vss  0 0
+vref vref 0 {vdd/2}
+iref vdd  ibias dc {iref}
+
+* DC unity feedback through 1 GOhm, AC drive through 1 F
+rfb  out  vg  1g
+cbig vin  vg  1
+vin  vin  0   dc 0 ac 1
+cl   out  0   2p
+
+xamp vg vref out ibias vdd vss tia_amp
+
+.control
+op
+let idd_ma = -i(vdd) * 1e3
+let gm_pair = @m.xamp.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+print idd_ma gm_pair
+
+ac dec 20 1k 3g
+let gain = mag(v(out) / v(vg))
+let stage1 = mag((v(xamp.d2) - v(xamp.d1)) / v(vg))
+meas ac a0_db find vdb(out) at=1k
+meas ac a_10meg find gain at=10meg
+meas ac a1 find stage1 at=1k
+meas ac f_unity when gain=1
+let gbw_hz = a_10meg * 10e6
+print gbw_hz
+
+noise v(out) vin lin 2 100k 500k
+setplot noise1
+let en_100k = inoise_spectrum[0]
+let en_500k = inoise_spectrum[1]
+print en_100k en_500k
+.endc
+.end

@@ -1,0 +1,390 @@
+#==============================================================================
+# amplifier.tcl   TIA amplifier A0 sizing, predictions and netlist
+#==============================================================================
+
+namespace eval amplifier {
+    variable k  1.380649e-23
+    variable pi [expr {acos(-1)}]
+
+    # unit devices of the current mirrors, 10 uA each at the reference
+    variable n_unit {nfet_01v8 2 1}
+    variable p_unit {pfet_01v8_lvt 16 2}
+
+    # mirror of the folded cascode, long for low 1/f noise
+    variable n_mirror {nfet_01v8 8 2}
+
+    # output units, 10 uA each at the quiescent point
+    variable n_out  {nfet_01v8_lvt 4 0.5}
+    variable p_out  {pfet_01v8_lvt 4 0.5}
+}
+
+#------------------------------------------------------------------------------
+# Kit helpers
+#------------------------------------------------------------------------------
+
+# res_high_po of width w: body at the sheet resistance plus one head
+proc amplifier::res_high_po {w l {corner nom}} {
+    set rs   [kit::corner_value parameters_res_$corner.spice sw_sky130_fd_pr__res_high_po_rs]
+    set head [kit::corner_value parameters_res_$corner.spice sw_poly_head_res]
+    set weff [expr {$w - 0.001}]
+    expr {$rs * ($l + 0.247) / $weff + 345.8312 * $head / ($weff + 0.1558)}
+}
+
+proc amplifier::res_high_po_length {w r} {
+    set rs   [kit::parameter parameters_res_nom.spice sw_sky130_fd_pr__res_high_po_rs]
+    set head [kit::parameter parameters_res_nom.spice sw_poly_head_res]
+    set weff [expr {$w - 0.001}]
+    set l [expr {($r - 345.8312 * $head / ($weff + 0.1558)) * $weff / $rs - 0.247}]
+    if {$l < 0.5} {
+        error "a res_high_po of $r Ohm at w = $w um would be shorter than 0.5 um"
+    }
+    return $l
+}
+
+proc amplifier::mim {side {corner nom}} {
+    lassign [kit::mim $corner] ca dw
+    expr {$ca * ($side + $dw) * ($side + $dw)}
+}
+
+# a width on the 0.01 um grid, split into fingers of at most 10 um
+proc amplifier::fingers {width} {
+    set nf [expr {max(1, int(ceil($width / 10.0 - 1e-9)))}]
+    set finger [expr {round($width / $nf * 100.0) / 100.0}]
+    list [format %.2f [expr {$finger * $nf}]] $nf
+}
+
+#------------------------------------------------------------------------------
+# Input pair and loads
+#------------------------------------------------------------------------------
+
+# C_in = C_gg/2 + C_gd (1 + A1/2) + C_gb, with A1 = gm R_L of the same width
+proc amplifier::input_capacitance {table length width i_pair r_load} {
+    set id_w [expr {$i_pair / $width}]
+    set gm [expr {[gmid::at_id_w $table $length $id_w gm_id] * $i_pair}]
+    set a1 [expr {$gm * $r_load}]
+    set cgg [gmid::at_id_w $table $length $id_w cgg_w]
+    set cgd [gmid::at_id_w $table $length $id_w cgd_w]
+    set cgb [gmid::at_id_w $table $length $id_w cgb_w]
+    dict create c_in [expr {$width * ($cgg / 2.0 + $cgd * (1.0 + $a1 / 2.0) + $cgb)}] \
+        gm $gm a1 $a1 id_w $id_w c_gd [expr {$width * $cgd}]
+}
+
+# Bisection on the width, since C_in rises with W at a fixed current.
+proc amplifier::pair_width {table length i_pair r_load c_target} {
+    set low 20.0
+    set high 2000.0
+    foreach bound [list $low $high] {
+        set value [dict get [input_capacitance $table $length $bound $i_pair $r_load] c_in]
+        lappend ends $value
+    }
+    if {$c_target < [lindex $ends 0] || $c_target > [lindex $ends 1]} {
+        error "an input capacitance of $c_target F needs a pair width outside $low to $high um"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[dict get [input_capacitance $table $length $middle $i_pair $r_load] c_in] < $c_target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {($low + $high) / 2.0}
+}
+
+#------------------------------------------------------------------------------
+# Sizing
+#------------------------------------------------------------------------------
+
+proc amplifier::tables {corner} {
+    set tables [dict create]
+    foreach device {nfet_01v8 nfet_01v8_lvt pfet_01v8_lvt} {
+        dict set tables $device [gmid::load [file join $::sizer_root gmid tables $device.$corner.txt]]
+    }
+    return $tables
+}
+
+proc amplifier::size {targets} {
+    variable pi
+    variable p_unit
+    set tables [tables tt_27]
+    foreach name {i_ref i_pair l_pair c_in v_load w_load i_fold l_fold gm_id_fold i_cascode i_out gbw c_f} {
+        set $name [targets::positive $targets amp.$name]
+    }
+    foreach name {i_pair i_fold i_cascode i_out} {
+        set ratio [expr {[set $name] / $i_ref}]
+        if {abs($ratio - round($ratio)) > 1e-6 * $ratio} {
+            error "amp.$name must be a whole multiple of amp.i_ref"
+        }
+    }
+
+    # input pair, capacitively matched
+    set r_target [expr {$v_load / $i_pair}]
+    set l_load [expr {round([res_high_po_length $w_load $r_target] * 100.0) / 100.0}]
+    set r_load [res_high_po $w_load $l_load]
+    set lvt [dict get $tables nfet_01v8_lvt]
+    set width [pair_width $lvt $l_pair $i_pair $r_load $c_in]
+    lassign [fingers $width] w_pair nf_pair
+
+    # folded cascode
+    set id_w_fold [gmid::at_gm_id $lvt $l_fold $gm_id_fold id_w]
+    lassign [fingers [expr {$i_fold / $id_w_fold}]] w_fold nf_fold
+
+    set sizes [dict create \
+        amp.w_pair    $w_pair \
+        amp.nf_pair   $nf_pair \
+        amp.l_pair    [format %g $l_pair] \
+        amp.w_load    [format %g $w_load] \
+        amp.l_load    [format %.2f $l_load] \
+        amp.w_fold    $w_fold \
+        amp.nf_fold   $nf_fold \
+        amp.l_fold    [format %g $l_fold] \
+        amp.m_tail1   [expr {round(2 * $i_pair / $i_ref)}] \
+        amp.m_tail2   [expr {round(2 * $i_fold / $i_ref)}] \
+        amp.m_source  [expr {round(($i_fold + $i_cascode) / $i_ref)}] \
+        amp.m_cascode [expr {round($i_cascode / $i_ref)}] \
+        amp.m_out     [expr {round($i_out / $i_ref)}] \
+        amp.m_float   [expr {max(1, round($i_cascode / (2.0 * $i_ref)))}] \
+        amp.cm_side   0 \
+        amp.cf_side   [format %.2f [kit::mim_side $c_f]]]
+
+    # Miller capacitors from the target GBW, split between GP and GN
+    set model [stages $targets $sizes tt_27 nom nom]
+    set c_m [expr {[dict get $model a1] * [dict get $model gm2_eff] / (2.0 * $pi * $gbw)}]
+    dict set sizes amp.cm_side [format %.2f [kit::mim_side [expr {$c_m / 2.0}]]]
+    return $sizes
+}
+
+#------------------------------------------------------------------------------
+# Predictions
+#------------------------------------------------------------------------------
+
+# Small-signal figures of the three stages from the tables of one device
+# corner, with the load resistors and MIM capacitors at their own corners.
+proc amplifier::stages {targets sizes corner res cap} {
+    variable pi
+    variable k
+    variable p_unit
+    variable n_mirror
+    variable n_out
+    variable p_out
+    dict for {name value} $sizes {
+        set [string map {amp. ""} $name] $value
+    }
+    foreach name {i_ref i_pair i_fold i_cascode i_out c_f c_load} {
+        set $name [targets::positive $targets amp.$name]
+    }
+    set tables [tables $corner]
+    set lvt  [dict get $tables nfet_01v8_lvt]
+    set nfet [dict get $tables nfet_01v8]
+    set plvt [dict get $tables pfet_01v8_lvt]
+    set temp [dict get {tt_27 27 ss_85 85 ff_85 85 ss_0 0} $corner]
+
+    # stage 1
+    set r_load [res_high_po $w_load $l_load $res]
+    set id_w1 [expr {$i_pair / $w_pair}]
+    set gm1 [expr {[gmid::at_id_w $lvt $l_pair $id_w1 gm_id] * $i_pair}]
+    set gds1 [expr {$gm1 / [gmid::at_id_w $lvt $l_pair $id_w1 gm_gds]}]
+    set r_out1 [expr {1.0 / (1.0 / $r_load + $gds1)}]
+    set a1 [expr {$gm1 * $r_out1}]
+    set cgd1 [expr {$w_pair * [gmid::at_id_w $lvt $l_pair $id_w1 cgd_w]}]
+    set c_in [expr {$w_pair * ([gmid::at_id_w $lvt $l_pair $id_w1 cgg_w] / 2.0 \
+        + [gmid::at_id_w $lvt $l_pair $id_w1 cgd_w] * (1.0 + $a1 / 2.0) \
+        + [gmid::at_id_w $lvt $l_pair $id_w1 cgb_w])}]
+
+    # stage 2, with the share of the signal current that the cascode takes
+    # from the folding node
+    set id_w2 [expr {$i_fold / $w_fold}]
+    set gm2 [expr {[gmid::at_id_w $lvt $l_fold $id_w2 gm_id] * $i_fold}]
+    lassign $p_unit - pu_w pu_l
+    set id_w_source [expr {($i_fold + $i_cascode) / ($m_source * $pu_w)}]
+    set gm_source [expr {[gmid::at_id_w $plvt $pu_l $id_w_source gm_id] * ($i_fold + $i_cascode)}]
+    set gds_source [expr {$gm_source / [gmid::at_id_w $plvt $pu_l $id_w_source gm_gds_lo]}]
+    set id_w_cascode [expr {$i_cascode / ($m_cascode * $pu_w)}]
+    set gm_cascode [expr {[gmid::at_id_w $plvt $pu_l $id_w_cascode gm_id] * $i_cascode}]
+    set share [expr {$gm_cascode / ($gm_cascode + $gds_source)}]
+    set gm2_eff [expr {$gm2 * $share}]
+
+    # node capacitances
+    set c_d1 [expr {$w_pair * ([gmid::at_id_w $lvt $l_pair $id_w1 cdb_w] + [gmid::at_id_w $lvt $l_pair $id_w1 cgd_w]) \
+        + $w_fold * [gmid::at_id_w $lvt $l_fold $id_w2 cgg_w]}]
+    lassign $n_out - no_w no_l
+    lassign $p_out - po_w po_l
+    set id_w_n [expr {$i_ref / $no_w}]
+    set id_w_p [expr {$i_ref / $po_w}]
+    set gm_out [expr {[gmid::at_id_w $lvt $no_l $id_w_n gm_id] * $i_out + [gmid::at_id_w $plvt $po_l $id_w_p gm_id] * $i_out}]
+    set c_gates [expr {$m_out * ($no_w * [gmid::at_id_w $lvt $no_l $id_w_n cgg_w] + $po_w * [gmid::at_id_w $plvt $po_l $id_w_p cgg_w])}]
+    set c_m [expr {2.0 * [mim $cm_side $cap]}]
+    set c_feedback [mim $cf_side $cap]
+    set c_out [expr {$c_load + $c_feedback}]
+
+    # poles
+    set p1 [expr {1.0 / (2.0 * $pi * $r_out1 * $c_d1)}]
+    set pole_out [expr {$gm_out * $c_m / (2.0 * $pi * ($c_gates * $c_out + $c_m * ($c_gates + $c_out)))}]
+    set gbw [expr {$a1 * $gm2_eff / (2.0 * $pi * $c_m)}]
+
+    # input noise: pair, loads and stage 2 referred through A1
+    set results [dict create a1 $a1 gm1 $gm1 gm2 $gm2 gm2_eff $gm2_eff share $share c_in $c_in \
+        c_m $c_m c_f $c_feedback r_load $r_load p1 $p1 p_out $pole_out gbw $gbw gm_out $gm_out]
+    set kt4 [expr {4.0 * $k * ($temp + 273.15)}]
+    foreach f {100k 500k} {
+        set pair [expr {$kt4 * [gmid::at_id_w $lvt $l_pair $id_w1 gamma] / $gm1 \
+            + pow([gmid::at_id_w $lvt $l_pair $id_w1 vfl_$f], 2) / ($w_pair * $l_pair)}]
+        set load [expr {$kt4 / ($r_load * $gm1 * $gm1)}]
+        set fold [expr {$kt4 * [gmid::at_id_w $lvt $l_fold $id_w2 gamma] / $gm2 \
+            + pow([gmid::at_id_w $lvt $l_fold $id_w2 vfl_$f], 2) / ($w_fold * $l_fold)}]
+        set source [expr {pow($gm_source / $gm2, 2) * ($kt4 * [gmid::at_id_w $plvt $pu_l $id_w_source gamma] / $gm_source \
+            + pow([gmid::at_id_w $plvt $pu_l $id_w_source vfl_$f], 2) / ($m_source * $pu_w * $pu_l))}]
+        lassign $n_mirror - nm_w nm_l
+        set id_w_mirror [expr {$i_cascode / ($m_cascode * $nm_w)}]
+        set gm_mirror [expr {[gmid::at_id_w $nfet $nm_l $id_w_mirror gm_id] * $i_cascode}]
+        set mirror [expr {pow($gm_mirror / $gm2, 2) * ($kt4 * [gmid::at_id_w $nfet $nm_l $id_w_mirror gamma] / $gm_mirror \
+            + pow([gmid::at_id_w $nfet $nm_l $id_w_mirror vfl_$f], 2) / ($m_cascode * $nm_w * $nm_l))}]
+        set second [expr {2.0 * ($fold + $source + $mirror) / ($a1 * $a1)}]
+        dict set results en_$f [expr {sqrt(2.0 * ($pair + $load) + $second)}]
+    }
+    return $results
+}
+
+# Crossover and phase margin of the TIA loop, beta = C_F / C_VG, with the
+# amplifier as an integrator and the stage-1 and output poles.
+proc amplifier::tia_loop {model c_vg} {
+    variable pi
+    set beta [expr {[dict get $model c_f] / ($c_vg + [dict get $model c_f])}]
+    set gbw [dict get $model gbw]
+    set p1 [dict get $model p1]
+    set p_out [dict get $model p_out]
+    set low 1e3
+    set high 1e10
+    for {set step 0} {$step < 80} {incr step} {
+        set f [expr {sqrt($low * $high)}]
+        set gain [expr {$beta * $gbw / $f / sqrt(1.0 + pow($f / $p1, 2)) / sqrt(1.0 + pow($f / $p_out, 2))}]
+        if {$gain > 1.0} {
+            set low $f
+        } else {
+            set high $f
+        }
+    }
+    set f_c [expr {sqrt($low * $high)}]
+    set pm [expr {90.0 - (atan($f_c / $p1) + atan($f_c / $p_out)) * 180.0 / $pi}]
+    dict create beta $beta f_c $f_c pm $pm
+}
+
+proc amplifier::supply {targets sizes} {
+    foreach name {i_ref i_pair i_fold i_cascode i_out} {
+        set $name [targets::positive $targets amp.$name]
+    }
+    expr {2.0 * $i_pair + 2.0 * ($i_fold + $i_cascode) + $i_out + 6.0 * $i_ref}
+}
+
+# gate area of every device and the MIM and resistor areas, times 3 for
+# wiring and spacing
+proc amplifier::area {sizes} {
+    variable n_unit
+    variable p_unit
+    variable n_mirror
+    variable n_out
+    variable p_out
+    dict for {name value} $sizes {
+        set [string map {amp. ""} $name] $value
+    }
+    set unit_n [expr {[lindex $n_unit 1] * [lindex $n_unit 2]}]
+    set unit_p [expr {[lindex $p_unit 1] * [lindex $p_unit 2]}]
+    set devices [expr {2 * $w_pair * $l_pair + 2 * $w_fold * $l_fold \
+        + $unit_n * ($m_tail1 + $m_tail2 + 8 + 2 * $m_cascode) \
+        + $unit_p * (4 + 2 * $m_source + 2 * $m_cascode) \
+        + 2 * $m_cascode * [lindex $n_mirror 1] * [lindex $n_mirror 2] \
+        + ($m_out + $m_float + 2) * ([lindex $n_out 1] * [lindex $n_out 2] + [lindex $p_out 1] * [lindex $p_out 2])}]
+    set passives [expr {2 * pow($cm_side, 2) + pow($cf_side, 2) + 2 * $w_load * $l_load}]
+    expr {3.0 * ($devices + $passives)}
+}
+
+#------------------------------------------------------------------------------
+# Netlist
+#------------------------------------------------------------------------------
+
+proc amplifier::netlist {sizes} {
+    variable n_unit
+    variable p_unit
+    variable n_out
+    variable p_out
+    variable n_mirror
+    dict for {name value} $sizes {
+        set [string map {amp. ""} $name] $value
+    }
+    set prefix sky130_fd_pr__
+    lassign $n_unit nu nu_w nu_l
+    lassign $p_unit pu pu_w pu_l
+    lassign $n_out no no_w no_l
+    lassign $p_out po po_w po_l
+    set nu "$prefix$nu w=$nu_w l=$nu_l"
+    set pu "$prefix$pu w=$pu_w l=$pu_l"
+    set nc "$prefix[lindex $n_unit 0] w=[format %g [expr {$nu_w / 4.0}]] l=$nu_l"
+    set pc "$prefix[lindex $p_unit 0] w=[format %.2f [expr {$pu_w / 6.0}]] l=$pu_l"
+    set no "$prefix$no w=$no_w l=$no_l"
+    set nm "$prefix[lindex $n_mirror 0] w=[lindex $n_mirror 1] l=[lindex $n_mirror 2]"
+    set po "$prefix$po w=$po_w l=$po_l"
+    set pair "${prefix}nfet_01v8_lvt w=$w_pair l=$l_pair nf=$nf_pair"
+    set fold "${prefix}nfet_01v8_lvt w=$w_fold l=$l_fold nf=$nf_fold"
+    set load "${prefix}res_high_po w=$w_load l=$l_load"
+    set miller "${prefix}cap_mim_m3_1 w=$cm_side l=$cm_side"
+
+    return [string trimleft [subst {
+*==============================================================================
+* tia_amp.spice   TIA amplifier A0 with C_F, written by the sizer
+*==============================================================================
+
+.subckt tia_amp VG VREF_F OUT IBIAS VDD VSS
+
+* reference and nMOS sinks
+XB0   IBIAS IBIAS VSS   VSS $nu
+XT1   T1    IBIAS VSS   VSS $nu m=$m_tail1
+XT2   T2    IBIAS VSS   VSS $nu m=$m_tail2
+XSP   VBP   IBIAS VSS   VSS $nu
+XSC   VBPC  IBIAS VSS   VSS $nu
+XSB   VBPAB IBIAS VSS   VSS $nu
+
+* pMOS bias and sources
+XPD   VBP   VBP   VDD   VDD $pu
+XPC   VBPC  VBPC  VDD   VDD $pc
+XPS   VBNC  VBP   VDD   VDD $pu
+XPSB  VBNAB VBP   VDD   VDD $pu
+XNC   VBNC  VBNC  VSS   VSS $nc
+
+* input pair, VG inverting
+XM1   D1    VG     T1   VSS $pair
+XM2   D2    VREF_F T1   VSS $pair
+XR1   VDD   D1     VSS  $load
+XR2   VDD   D2     VSS  $load
+
+* folded cascode
+XM3   F1    D2    T2    VSS $fold
+XM4   F2    D1    T2    VSS $fold
+XM5   F1    VBP   VDD   VDD $pu m=$m_source
+XM6   F2    VBP   VDD   VDD $pu m=$m_source
+XM7   X1    VBPC  F1    VDD $pu m=$m_cascode
+XM8   GP    VBPC  F2    VDD $pu m=$m_cascode
+XM9   X1    VBNC  Y1    VSS $nu m=$m_cascode
+XM10  GN    VBNC  Y2    VSS $nu m=$m_cascode
+XM11  Y1    X1    VSS   VSS $nm m=$m_cascode
+XM12  Y2    X1    VSS   VSS $nm m=$m_cascode
+
+* class-AB control and its replica stacks
+XMFP  GN    VBPAB GP    VDD $po m=$m_float
+XMFN  GP    VBNAB GN    VSS $no m=$m_float
+XPB1  PA    PA    VDD   VDD $po
+XPB2  VBPAB VBPAB PA    VDD $po
+XNB2  VBNAB VBNAB NA    VSS $no
+XNB1  NA    NA    VSS   VSS $no
+
+* output stage
+XMPO  OUT   GP    VDD   VDD $po m=$m_out
+XMNO  OUT   GN    VSS   VSS $no m=$m_out
+
+* Miller capacitors and C_F, top plates first
+XCM1  GP    OUT   $miller
+XCM2  GN    OUT   $miller
+XCF   VG    OUT   ${prefix}cap_mim_m3_1 w=$cf_side l=$cf_side
+
+.ends tia_amp
+}]]
+}

@@ -21,6 +21,7 @@ The table lists the cells built so far.
 | cell | netlist | layout | benches |
 |---|---|---|---|
 | pseudo_resistor | netlist/pseudo_resistor.spice | layout/pseudo_resistor.tcl | bench/pseudo_resistor.sp |
+| tia_amp | netlist/tia_amp.spice | not yet | bench/tia_open.sp, bench/tia_cin.sp, bench/tia_swing.sp |
 
 The sizer stands on gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt,
 one file per device and device corner (process and temperature), written by
