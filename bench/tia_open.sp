@@ -3,7 +3,11 @@ TIA amplifier open loop
 * tia_open.sp   A0 open-loop gain, GBW and input noise
 *==============================================================================
 
-.param vdd=1.8 iref=10u
+* C_VG without C_F at the smallest and largest electrode and bank, with the
+* input capacitance of A0 included, for the TIA loop crossover
+.param vdd=1.8 iref=10u cvg_min=3.9p cvg_max=4.5p cf=0.12p
+.csparam gain_min={(cvg_min + cf) / cf}
+.csparam gain_max={(cvg_max + cf) / cf}
 
 * supplies, reference and bias
 vdd  vdd  0 {vdd}
@@ -34,6 +38,13 @@ meas ac a1 find stage1 at=1k
 meas ac f_unity when gain=1
 let gbw_hz = a_10meg * 10e6
 print gbw_hz
+
+* TIA loop: |A0| = 1 / beta, phase margin from the phase of -A0
+let phase = 180 / pi * cph(v(out) / v(vg))
+meas ac f_c_cvg_min when gain=$&gain_min fall=1
+meas ac f_c_cvg_max when gain=$&gain_max fall=1
+meas ac pm_cvg_min find phase at=$&f_c_cvg_min
+meas ac pm_cvg_max find phase at=$&f_c_cvg_max
 
 noise v(out) vin lin 2 100k 500k
 setplot noise1

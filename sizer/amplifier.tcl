@@ -217,6 +217,18 @@ proc amplifier::stages {targets sizes corner res cap} {
     set c_feedback [mim $cf_side $cap]
     set c_out [expr {$c_load + $c_feedback}]
 
+    # mirror node X1 and folding nodes
+    lassign $n_mirror - nm_w nm_l
+    set id_w_mirror [expr {$i_cascode / ($m_cascode * $nm_w)}]
+    set gm_mirror [expr {[gmid::at_id_w $nfet $nm_l $id_w_mirror gm_id] * $i_cascode}]
+    set c_x1 [expr {2.0 * $m_cascode * $nm_w * [gmid::at_id_w $nfet $nm_l $id_w_mirror cgg_w] \
+        + $m_cascode * $pu_w * [gmid::at_id_w $plvt $pu_l $id_w_cascode cdb_w]}]
+    set c_fold [expr {$m_source * $pu_w * ([gmid::at_id_w $plvt $pu_l $id_w_source cdb_w] + [gmid::at_id_w $plvt $pu_l $id_w_source cgd_w]) \
+        + $m_cascode * $pu_w * [gmid::at_id_w $plvt $pu_l $id_w_cascode cgg_w] \
+        + $w_fold * ([gmid::at_id_w $lvt $l_fold $id_w2 cdb_w] + [gmid::at_id_w $lvt $l_fold $id_w2 cgd_w])}]
+    set p_mirror [expr {$gm_mirror / (2.0 * $pi * $c_x1)}]
+    set p_fold [expr {$gm_cascode / (2.0 * $pi * $c_fold)}]
+
     # poles
     set p1 [expr {1.0 / (2.0 * $pi * $r_out1 * $c_d1)}]
     set pole_out [expr {$gm_out * $c_m / (2.0 * $pi * ($c_gates * $c_out + $c_m * ($c_gates + $c_out)))}]
@@ -224,7 +236,8 @@ proc amplifier::stages {targets sizes corner res cap} {
 
     # input noise: pair, loads and stage 2 referred through A1
     set results [dict create a1 $a1 gm1 $gm1 gm2 $gm2 gm2_eff $gm2_eff share $share c_in $c_in \
-        c_m $c_m c_f $c_feedback r_load $r_load p1 $p1 p_out $pole_out gbw $gbw gm_out $gm_out]
+        c_m $c_m c_f $c_feedback r_load $r_load p1 $p1 p_out $pole_out p_mirror $p_mirror p_fold $p_fold \
+        gbw $gbw gm_out $gm_out]
     set kt4 [expr {4.0 * $k * ($temp + 273.15)}]
     foreach f {100k 500k} {
         set pair [expr {$kt4 * [gmid::at_id_w $lvt $l_pair $id_w1 gamma] / $gm1 \
@@ -234,9 +247,6 @@ proc amplifier::stages {targets sizes corner res cap} {
             + pow([gmid::at_id_w $lvt $l_fold $id_w2 vfl_$f], 2) / ($w_fold * $l_fold)}]
         set source [expr {pow($gm_source / $gm2, 2) * ($kt4 * [gmid::at_id_w $plvt $pu_l $id_w_source gamma] / $gm_source \
             + pow([gmid::at_id_w $plvt $pu_l $id_w_source vfl_$f], 2) / ($m_source * $pu_w * $pu_l))}]
-        lassign $n_mirror - nm_w nm_l
-        set id_w_mirror [expr {$i_cascode / ($m_cascode * $nm_w)}]
-        set gm_mirror [expr {[gmid::at_id_w $nfet $nm_l $id_w_mirror gm_id] * $i_cascode}]
         set mirror [expr {pow($gm_mirror / $gm2, 2) * ($kt4 * [gmid::at_id_w $nfet $nm_l $id_w_mirror gamma] / $gm_mirror \
             + pow([gmid::at_id_w $nfet $nm_l $id_w_mirror vfl_$f], 2) / ($m_cascode * $nm_w * $nm_l))}]
         set second [expr {2.0 * ($fold + $source + $mirror) / ($a1 * $a1)}]
@@ -246,26 +256,35 @@ proc amplifier::stages {targets sizes corner res cap} {
 }
 
 # Crossover and phase margin of the TIA loop, beta = C_F / C_VG, with the
-# amplifier as an integrator and the stage-1 and output poles.
+# amplifier as an integrator, the stage-1, output and folding-node poles, and
+# the mirror pole, which only the mirrored half of the signal passes, so it
+# comes with a zero at twice its frequency.
+proc amplifier::loop_gain {model beta f} {
+    set ratio [expr {$f / [dict get $model p_mirror]}]
+    set magnitude [expr {$beta * [dict get $model gbw] / $f * sqrt(1.0 + pow($ratio / 2.0, 2)) / sqrt(1.0 + pow($ratio, 2))}]
+    set lag [expr {atan($ratio) - atan($ratio / 2.0)}]
+    foreach pole {p1 p_out p_fold} {
+        set magnitude [expr {$magnitude / sqrt(1.0 + pow($f / [dict get $model $pole], 2))}]
+        set lag [expr {$lag + atan($f / [dict get $model $pole])}]
+    }
+    list $magnitude $lag
+}
+
 proc amplifier::tia_loop {model c_vg} {
     variable pi
     set beta [expr {[dict get $model c_f] / ($c_vg + [dict get $model c_f])}]
-    set gbw [dict get $model gbw]
-    set p1 [dict get $model p1]
-    set p_out [dict get $model p_out]
     set low 1e3
     set high 1e10
     for {set step 0} {$step < 80} {incr step} {
         set f [expr {sqrt($low * $high)}]
-        set gain [expr {$beta * $gbw / $f / sqrt(1.0 + pow($f / $p1, 2)) / sqrt(1.0 + pow($f / $p_out, 2))}]
-        if {$gain > 1.0} {
+        if {[lindex [loop_gain $model $beta $f] 0] > 1.0} {
             set low $f
         } else {
             set high $f
         }
     }
     set f_c [expr {sqrt($low * $high)}]
-    set pm [expr {90.0 - (atan($f_c / $p1) + atan($f_c / $p_out)) * 180.0 / $pi}]
+    set pm [expr {90.0 - [lindex [loop_gain $model $beta $f_c] 1] * 180.0 / $pi}]
     dict create beta $beta f_c $f_c pm $pm
 }
 

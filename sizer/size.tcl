@@ -75,6 +75,8 @@ proc sizer::amplifier_report {targets sizes} {
             gbw_mhz         [expr {[dict get $model gbw] / 1e6}] \
             p1_mhz          [expr {[dict get $model p1] / 1e6}] \
             p_out_mhz       [expr {[dict get $model p_out] / 1e6}] \
+            p_mirror_mhz    [expr {[dict get $model p_mirror] / 1e6}] \
+            p_fold_mhz      [expr {[dict get $model p_fold] / 1e6}] \
             f_c_cvg_min_mhz [expr {[dict get $low f_c] / 1e6}] \
             pm_cvg_min_deg  [dict get $low pm] \
             f_c_cvg_max_mhz [expr {[dict get $high f_c] / 1e6}] \
@@ -82,7 +84,7 @@ proc sizer::amplifier_report {targets sizes} {
             en_100k_nv      [expr {[dict get $model en_100k] * 1e9}] \
             en_500k_nv      [expr {[dict get $model en_500k] * 1e9}]]
     }
-    set units {mS - pF pF mS MHz MHz MHz MHz deg MHz deg nV/rtHz nV/rtHz}
+    set units {mS - pF pF mS MHz MHz MHz MHz MHz MHz deg MHz deg nV/rtHz nV/rtHz}
     foreach {name typical} [lindex $columns 0] {name slow} [lindex $columns 1] unit $units {
         lappend lines [format "  %-22s %-12.4g %-12.4g %s" $name $typical $slow $unit]
     }

@@ -167,7 +167,7 @@ proc spice::run {folder name deck} {
         error "ngspice failed on $folder/$name.sp, see $folder/$name.log"
     }
     foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b} $line] || [regexp {Timestep too small|aborted} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y} $line] || [regexp {Timestep too small|aborted} $line]} {
             error "ngspice reported '[string trim $line]' on $folder/$name.sp"
         }
     }

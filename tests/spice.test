@@ -85,6 +85,11 @@ test spice-3.5 {an ngspice error fails the run} -body {
     spice::run [file join $folder bad] bad "bad deck\nr1 a 0 1k\n.control\nprint v(nowhere)\n.endc\n.end\n"
 } -returnCodes error -match glob -result {*ngspice*}
 
+# ngspice exits with 0 here, so only the printed error can fail the run
+test spice-3.7 {an error line fails a run that exits cleanly} -body {
+    spice::run [file join $folder quiet] quiet "quiet error\nr1 a 0 1k\ni1 0 a 1m\n.control\nop\nlet bad = nowhere + 1\n.endc\n.end\n"
+} -returnCodes error -match glob -result {*reported 'Error*}
+
 test spice-3.6 {a good run returns its log} -body {
     set log [spice::run [file join $folder good] good "good deck\nr1 a 0 1k\ni1 0 a 1m\n.control\nop\nlet va = v(a)\nprint va\n.endc\n.end\n"]
     dict get [spice::values $log va] va
