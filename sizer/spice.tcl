@@ -95,8 +95,9 @@ proc spice::pdk_root {} {
 }
 
 # The kit pairs its res and cap corners with tt only, so the section of the
-# process is written out and its passive parameter files are swapped.
-proc spice::model_lines {corner} {
+# process is written out and its passive parameter files are swapped. The
+# mismatch sections end in _mm.
+proc spice::model_lines {corner {mismatch 0}} {
     variable kit_lib
     set lib [pdk_root]/$kit_lib
     set process [dict get $corner process]
@@ -116,8 +117,9 @@ proc spice::model_lines {corner} {
     set handle [open $lib r]
     set text [read $handle]
     close $handle
-    if {![regexp "\n\\.lib $process\n(.*?)\n\\.endl" $text -> body]} {
-        error "$lib has no section $process"
+    set section [expr {$mismatch ? "${process}_mm" : $process}]
+    if {![regexp "\n\\.lib $section\n(.*?)\n\\.endl" $text -> body]} {
+        error "$lib has no section $section"
     }
 
     set lines {}
