@@ -91,8 +91,10 @@ plan that brings it.
 2. Findings during design
 =========================
 
-The finding below came from the pseudo-resistor sweep of the sizer at the
-four corners (netlist/report.txt, written by ``make sizes``).
+The findings below came from the sizer's runs and the schematic benches.
+R8 came from the pseudo-resistor sweep of the sizer at the four corners
+(netlist/report.txt, written by ``make sizes``), R9 and R10 from the
+open-loop bench of A0 (bench/tia_open.sp) at tt and at the slow corner.
 
 .. list-table::
    :header-rows: 1
@@ -115,16 +117,47 @@ four corners (netlist/report.txt, written by ``make sizes``).
        with ratios of 1.31 to 1.38.
      - Sizer tests of the choice (tests/sizer.test) and row pr_noise_ratio
        at every corner.
+   * - R9
+     - medium
+     - A0's input noise at 500 kHz is 2.9 nV/√Hz at tt and 3.6 nV/√Hz at
+       the slow corner, above the 2.8 nV/√Hz that the plan's noise budget
+       carries at ss and 85 °C. The kit gives the lvt input pair a white
+       noise factor of 1.4 to 1.6, so the pair alone gives about 3.0
+       nV/√Hz at 85 °C.
+     - None yet. A 1.15 mA tail would bring the pair to the budget, but
+       the supply row at the fast corner cannot carry it with a
+       constant-gm reference. With 3.6 nV/√Hz the budget's root sum is
+       72 fA/√Hz against the 80 fA/√Hz limit.
+     - Row noise_500k (delivery step 6). The sizer predicts A0's noise
+       within 5 % of ngspice (tests/amplifier.test).
+   * - R10
+     - medium
+     - The pMOS sources of the folded cascode sit at 0.2 V of V_SD, where
+       their g_ds is a quarter of the cascode's g_m, so a fifth of the
+       signal current of stage 2 is lost at the folding node. A GBW
+       predicted with g_ds at 0.9 V was 35 % high.
+     - The gm/ID tables carry gm/g_ds at 0.2 V (column gm_gds_lo), and the
+       sizer takes the folding node's share from it. The mirror and
+       folding-node poles are part of the loop model.
+     - GBW within 20 % of ngspice at tt (tests/amplifier.test).
 
 3. Cases of the second review
 =============================
 
 The second review of the plan brought the cases below, found by reading the
-plan and the specification. Both concern parts that are not built yet, so
-nothing was simulated. The resonance of case 7.1 was reworked by hand and
-lands at 4.0 MHz, as the case says. The loop gain of case 7.2 was read and
-not reworked. The rule of each is written here for the part that will carry
-it, and both stay on signoff/pending until that part is built and benched.
+plan and the specification. The resonance of case 7.1 was reworked with the
+sizer's ripple equation and lands near 4 MHz at 133 mV, as the case says
+(tests/aux.test). The loop gain of case 7.2 was read and not reworked.
+
+Both are answered by one choice in the sizing of OA_1. The capacitor of the
+RA network, C_RA = 1.5 pF, is placed across M_a, from RA to RS. It is part
+of OA_1's feedback, so above 1/(2π R(M_a) C_RA) it carries the ripple
+current and OA_1's output hardly moves. The ripple on RA then stays flat
+near 8.6 mV from 1 MHz to 10 MHz with a 20 MHz OA_1, with no resonance, at
+R(M_a) = R1/4 and R1/2 (netlist/report.txt). C_RA returns to RS, OA_1's
+output, so no stimulus current flows into VREF_F. The servo cell and the
+offset_carrier bench are not built yet, so both cases stay on
+signoff/pending until the rule below is benched.
 
 .. list-table::
    :header-rows: 1
@@ -147,5 +180,5 @@ it, and both stay on signoff/pending until that part is built and benched.
      - A capacitor from RA to VREF_F closes a loop through the TIA. VREF_F
        reaches OUT with a gain near +37, and near 4 to 5 MHz the loop gain
        is about +3, so the channel oscillates or peaks in mid-band.
-     - The RA capacitor returns to VSS, and no stimulus current flows into
-       VREF_F.
+     - The RA capacitor returns to RS, across M_a, and no stimulus current
+       flows into VREF_F.

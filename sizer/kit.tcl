@@ -54,3 +54,12 @@ proc kit::mim_side {c} {
     }
     expr {sqrt($c / $ca) - $dw}
 }
+
+# A capacitance as m equal square MIM units no wider than max_side, since
+# the kit's generator draws one capacitor up to 30 um a side.
+proc kit::mim_units {c {max_side 25.0}} {
+    lassign [mim] ca dw
+    set largest [expr {$ca * ($max_side + $dw) * ($max_side + $dw)}]
+    set m [expr {max(1, int(ceil($c / $largest - 1e-9)))}]
+    list [format %.2f [mim_side [expr {$c / $m}]]] $m
+}

@@ -7,7 +7,7 @@ package require Tcl 8.6
 
 set here [file dirname [file normalize [info script]]]
 set ::sizer_root [file dirname $here]
-foreach part {targets spice kit gmid servo pseudo_resistor amplifier} {
+foreach part {targets spice kit gmid servo pseudo_resistor amplifier aux} {
     source [file join $here $part.tcl]
 }
 
@@ -93,6 +93,53 @@ proc sizer::amplifier_report {targets sizes} {
     join $lines \n
 }
 
+# OA_1 and OA_2 predictions at the typical and slow corners, and the ripple
+# that OA_1 leaves on RA over the stimulus band
+proc sizer::aux_report {targets sizes} {
+    set lines [list "# auxiliary amplifiers OA_1 (aux_amp_oa1) and OA_2 (aux_amp_oa2), predictions" \
+        [format "# %-16s %-11s %-11s %-11s %-11s %s" figure oa1_tt oa1_slow oa2_tt oa2_slow unit]]
+    set columns {}
+    foreach variant {aux1 aux2} {
+        foreach {corner res cap} {tt_27 nom nom ss_85 high low} {
+            set model [aux::predict $targets $sizes $variant $corner $res $cap]
+            lappend columns [list \
+                gm_pair_us     [expr {[dict get $model gm1] * 1e6}] \
+                c_c_pf         [expr {[dict get $model c_c] * 1e12}] \
+                gbw_mhz        [expr {[dict get $model gbw] / 1e6}] \
+                p_mirror_mhz   [expr {[dict get $model p_mirror] / 1e6}] \
+                p_out_mhz      [expr {[dict get $model p_out] / 1e6}] \
+                pm_deg         [dict get $model pm] \
+                en_500k_nv     [expr {[dict get $model en_500k] * 1e9}] \
+                offset_sigma_mv [expr {[dict get $model offset] * 1e3}] \
+                c_in_pf        [expr {[dict get $model c_in] * 1e12}] \
+                supply_ua      [expr {[dict get $model supply] * 1e6}]]
+        }
+    }
+    set units {uS pF MHz MHz MHz deg nV/rtHz mV pF uA}
+    foreach {name a} [lindex $columns 0] {- b} [lindex $columns 1] {- c} [lindex $columns 2] {- d} [lindex $columns 3] unit $units {
+        lappend lines [format "  %-16s %-11.4g %-11.4g %-11.4g %-11.4g %s" $name $a $b $c $d $unit]
+    }
+
+    # ripple on RA at R(M_a) = R1/4 and R1/2
+    set r1 [targets::positive $targets servo.r1]
+    set c_ra [targets::positive $targets servo.c_ra]
+    set v_out [targets::positive $targets aux1.v_out]
+    set target [targets::positive $targets aux1.ripple]
+    lappend lines "" "# ripple on RA, 0.4 V peak on OUT, 100 kHz to 10 MHz, C_RA = $c_ra F from RA to RS" \
+        [format "# %-8s %-10s %-12s %-12s %s" corner r_ma_ohm f_u_hz worst_mv at_hz]
+    foreach {corner res cap} {tt_27 nom nom ss_85 high low} {
+        set model [aux::predict $targets $sizes aux1 $corner $res $cap]
+        foreach share {0.25 0.5} {
+            lassign [aux::worst_ripple $v_out $r1 [expr {$share * $r1}] $c_ra [dict get $model c_in] [dict get $model gbw] 1e5 1e7] worst where
+            if {$worst > $target} {
+                error "OA_1 leaves [format %.1f [expr {$worst * 1e3}]] mV on RA at [format %.3g $where] Hz, above the $target V target"
+            }
+            lappend lines [format "  %-8s %-10.4g %-12.4g %-12.2f %.3g" $corner [expr {$share * $r1}] [dict get $model gbw] [expr {$worst * 1e3}] $where]
+        }
+    }
+    join $lines \n
+}
+
 #------------------------------------------------------------------------------
 # Servo figures at each corner temperature
 #------------------------------------------------------------------------------
@@ -162,13 +209,16 @@ proc sizer::main {argv} {
         pseudo_resistor.cz_l [format %.2f $cz_side]]
 
     set amp [amplifier::size $targets]
-    set sizes [dict merge $sizes $amp]
+    set aux [dict merge [aux::size $targets aux1] [aux::size $targets aux2]]
+    set sizes [dict merge $sizes $amp $aux]
 
     write_all $output [dict create \
         sizes.tcl             [sizes_text $sizes] \
         pseudo_resistor.spice [pseudo_resistor::netlist $width $length $cz_side] \
         tia_amp.spice         [amplifier::netlist $amp] \
-        report.txt            [join [list [report_text $targets $pr $servo_rows] [amplifier_report $targets $amp]] \n\n]]
+        aux_amp.spice         [aux::netlist $aux] \
+        report.txt            [join [list [report_text $targets $pr $servo_rows] [amplifier_report $targets $amp] \
+                                  [aux_report $targets $aux]] \n\n]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
