@@ -5,7 +5,7 @@ TIA amplifier open loop
 
 * C_VG without C_F at the smallest and largest electrode and bank, with the
 * input capacitance of A0 included, for the TIA loop crossover
-.param vdd=1.8 iref=10u cvg_min=3.9p cvg_max=4.5p cf=0.12p
+.param vdd=1.8 iref=10u cvg_min=3.95p cvg_max=4.6p cf=0.12p
 .csparam gain_min={(cvg_min + cf) / cf}
 .csparam gain_max={(cvg_max + cf) / cf}
 
