@@ -94,7 +94,9 @@ plan that brings it.
 The findings below came from the sizer's runs and the schematic benches.
 R8 came from the pseudo-resistor sweep of the sizer at the four corners
 (netlist/report.txt, written by ``make sizes``), R9 and R10 from the
-open-loop bench of A0 (bench/tia_open.sp) at tt and at the slow corner.
+open-loop bench of A0 (bench/tia_open.sp) at tt and at the slow corner, and
+R11 to R13 from the bias cell's benches (bench/bias_op.sp,
+bench/bias_startup.sp) and a lone res_xhigh_po swept over temperature.
 
 .. list-table::
    :header-rows: 1
@@ -140,6 +142,36 @@ open-loop bench of A0 (bench/tia_open.sp) at tt and at the slow corner.
        sizer takes the folding node's share from it. The mirror and
        folding-node poles are part of the loop model.
      - GBW within 20 % of ngspice at tt (tests/amplifier.test).
+   * - R11
+     - medium
+     - ngspice drops the temperature coefficient of res_xhigh_po, whose
+       body is a voltage-dependent expression. A 230 kOhm resistor reads
+       the same at 0 °C and 85 °C, so every simulation, sign-off's too,
+       shows the constant-gm reference rising 1.38 times at ff, 85 °C and
+       low res. With the kit's coefficient it rises 1.60 times, above the
+       plan's 1.2 to 1.55.
+     - The sizer predicts the supply both ways. The cells built so far
+       draw 2.19 mA at that corner in ngspice and 2.53 mA predicted with
+       the coefficient, under the 3 mA limit. The item stays on
+       signoff/pending.
+     - tests/supply.test against ngspice; the coefficient's column of the
+       sizer report.
+   * - R12
+     - low
+     - The power-on pulse is timed from the start of the reference, so it
+       covers supply ramps up to about 30 µs. After a 100 µs ramp VREF_F
+       is still 110 mV low 3 ms later.
+     - None. The specification's ramp is 10 µs, and the datasheet will
+       state the longest ramp covered.
+     - Row bias_startup at the four corners with the 10 µs ramp.
+   * - R13
+     - low
+     - VGA is driven weakly, about 6 MOhm at DC with a corner near 90 kHz
+       and 0.3 pF of its own capacitance, so ripple on RS couples onto it
+       through the gate capacitance of M_a.
+     - To be carried by the servo's sizing (delivery step 4), which must
+       add decoupling on VGA or bound the RS ripple at M_a's gate.
+     - The loop and offset_carrier benches (delivery step 6).
 
 3. Cases of the second review
 =============================

@@ -7,7 +7,7 @@ package require Tcl 8.6
 
 set here [file dirname [file normalize [info script]]]
 set ::sizer_root [file dirname $here]
-foreach part {targets spice kit gmid servo pseudo_resistor amplifier aux} {
+foreach part {targets spice kit gmid servo pseudo_resistor amplifier aux bias} {
     source [file join $here $part.tcl]
 }
 
@@ -140,6 +140,55 @@ proc sizer::aux_report {targets sizes} {
     join $lines \n
 }
 
+# Bias currents and the supply current of the cells built so far, at tt and
+# at ff, 85 C, low res and 1.8 V. The amplifiers' own currents follow their
+# reference, and the current they draw through IBIAS is the bias cell's.
+proc sizer::channel_supply {targets sizes bias} {
+    set scale [expr {[dict get $bias i_a0] / [targets::positive $targets amp.i_ref]}]
+    set amplifiers [expr {[amplifier::supply $targets $sizes] - [targets::positive $targets amp.i_ref]}]
+    foreach variant {aux1 aux2} {
+        set amplifiers [expr {$amplifiers + [dict get [aux::predict $targets $sizes $variant tt_27 nom nom] supply] \
+            - [targets::positive $targets aux.i_ref]}]
+    }
+    expr {$scale * $amplifiers + [dict get $bias idd]}
+}
+
+proc sizer::bias_report {targets sizes} {
+    set vdd [targets::positive $targets bias.vdd]
+    set tt   [dict create name tt process tt vdd $vdd temp 27 res nom cap nom]
+    set fast [dict create name fast_1v8 process ff vdd $vdd temp 85 res low cap high]
+    set columns [list [bias::predict $targets $sizes $tt] [bias::predict $targets $sizes $fast] \
+        [bias::predict $targets $sizes $fast 1]]
+    set lines [list "# bias cell and supply, predictions; fast is ff, 85 C, low res, 1.8 V" \
+        "# ngspice drops the temperature coefficient of res_xhigh_po, so the last" \
+        "# column adds it back as the kit's model card gives it" \
+        [format "# %-18s %-10s %-10s %-12s %s" figure tt fast fast_kit_tc unit]]
+    foreach {name key scale unit} {
+        i_ref_ua      i_ref    1e6 uA
+        i_a0_ua       i_a0     1e6 uA
+        i_oa1_ua      i_oa1    1e6 uA
+        i_oa2_ua      i_oa2    1e6 uA
+        i_div_ua      i_div    1e6 uA
+        i_pullup_ua   i_pullup 1e6 uA
+        i_unit_na     i_unit   1e9 nA
+        bias_own_ua   idd_own  1e6 uA
+        ma_ratio      ma_ratio 1   -
+        t_por_us      t_por    1e6 us
+    } {
+        set row [list $name]
+        foreach column $columns {
+            lappend row [expr {[dict get $column $key] * $scale}]
+        }
+        lappend lines [format "  %-18s %-10.4g %-10.4g %-12.4g %s" {*}$row $unit]
+    }
+    set row [list channel_supply_ma]
+    foreach column $columns {
+        lappend row [expr {[channel_supply $targets $sizes $column] * 1e3}]
+    }
+    lappend lines [format "  %-18s %-10.4g %-10.4g %-12.4g %s" {*}$row mA]
+    join $lines \n
+}
+
 #------------------------------------------------------------------------------
 # Servo figures at each corner temperature
 #------------------------------------------------------------------------------
@@ -210,15 +259,17 @@ proc sizer::main {argv} {
 
     set amp [amplifier::size $targets]
     set aux [dict merge [aux::size $targets aux1] [aux::size $targets aux2]]
-    set sizes [dict merge $sizes $amp $aux]
+    set bias [bias::size $targets]
+    set sizes [dict merge $sizes $amp $aux $bias]
 
     write_all $output [dict create \
         sizes.tcl             [sizes_text $sizes] \
         pseudo_resistor.spice [pseudo_resistor::netlist $width $length $cz_side] \
         tia_amp.spice         [amplifier::netlist $amp] \
         aux_amp.spice         [aux::netlist $aux] \
+        bias.spice            [bias::netlist $bias] \
         report.txt            [join [list [report_text $targets $pr $servo_rows] [amplifier_report $targets $amp] \
-                                  [aux_report $targets $aux]] \n\n]]
+                                  [aux_report $targets $aux] [bias_report $targets $sizes]] \n\n]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,0 +1,605 @@
+#==============================================================================
+# bias.tcl   bias cell sizing, predictions and netlist
+#==============================================================================
+
+namespace eval bias {
+    variable k  1.380649e-23
+    variable q  1.602176634e-19
+
+    # Core, output and divider-stack devices are drawn 10 um wide, the width
+    # of the gm/ID tables, because narrow lvt devices carry up to a quarter
+    # less current than the tables give.
+    variable w_core   10
+    variable p_unit   {pfet_01v8_lvt 10 2}
+    variable stack    10
+
+    # low-current line, ratios only
+    variable p_low    {pfet_01v8_lvt 1 4}
+    variable n_low    {nfet_01v8_lvt 1 4}
+    variable m_por    2
+
+    # start-up, power-on pulse and VREF_F switch
+    variable pullup   {pfet_01v8 0.42 20}
+    variable kick     {nfet_01v8 1 1}
+    variable inv_n    {nfet_01v8 0.42 1}
+    variable inv_p    {pfet_01v8_lvt 0.42 1}
+    variable switch_n {nfet_01v8_lvt 1 0.5}
+    variable switch_p {pfet_01v8_lvt 2 0.5}
+
+    # VREF_F pseudo-resistor length and MOS capacitor
+    variable pr_l     1
+    variable c_l      10
+
+    # Inversion capacitance of the thin oxide at VDD/2, about 0.9 of
+    # eps_ox / t_ox for t_ox = 4.148 nm in the kit's models.
+    variable c_inv    7.5e-15
+
+    # IBIAS diode of every amplifier
+    variable load     {nfet_01v8 2 1}
+
+    # V_DS of the gm/ID tables
+    variable vds_table 0.9
+
+    # tables and curves read so far
+    variable loaded
+    variable curves
+}
+
+#------------------------------------------------------------------------------
+# Kit helpers
+#------------------------------------------------------------------------------
+
+# res_xhigh_po of width w and length l (um) at a res corner and temperature,
+# from the kit's body and head equations. ngspice drops the temperature
+# coefficients of the body, whose value depends on its own voltage, and
+# keeps those of the heads, so body_tc = 0 gives the simulated resistance
+# and 1 the one the kit's model card describes.
+proc bias::res_xhigh_po {w l {corner nom} {temp 27} {body_tc 0}} {
+    set rs   [kit::corner_value parameters_res_$corner.spice sw_sky130_fd_pr__res_xhigh_po_rs]
+    set head [kit::corner_value parameters_res_$corner.spice sw_poly_head_res]
+    set leff [expr {$l - 0.0592}]
+    set weff [expr {$w - 0.056 - 0.0672 * max(0.69 - $w, 0.0)}]
+    set dt   [expr {$temp - 25.0}]
+    set tc1  [expr {$body_tc ? -1.47e-3 - 5e-7 * $rs : 0.0}]
+    set tc2  [expr {$body_tc ? 2.7e-6 : 0.0}]
+    set body [expr {$rs * $leff / $weff * (1.0 + $tc1 * $dt + $tc2 * $dt * $dt)}]
+    set end  [expr {188.2 / ($weff + 1.41) * $head * (1.0 - 4.3e-4 * $dt - 1.3e-5 * $dt * $dt)}]
+    expr {$body + 2.0 * $end}
+}
+
+# length for a resistance at the nominal corner and 27 C
+proc bias::res_length {w r} {
+    set low 0.5
+    set high 2000.0
+    if {$r <= [res_xhigh_po $w $low] || $r >= [res_xhigh_po $w $high]} {
+        error "a res_xhigh_po of $r Ohm at w = $w um needs a length outside $low to $high um"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[res_xhigh_po $w $middle] < $r} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    format %.2f [expr {($low + $high) / 2.0}]
+}
+
+#------------------------------------------------------------------------------
+# Table helpers
+#------------------------------------------------------------------------------
+
+# tables of one device corner, named process_temperature, read once
+proc bias::tables {corner} {
+    variable loaded
+    set name [dict get $corner process]_[format %g [dict get $corner temp]]
+    set tables [dict create]
+    foreach device {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt} {
+        set path [file join $::sizer_root gmid tables $device.$name.txt]
+        if {![info exists loaded($path)]} {
+            set loaded($path) [gmid::load $path]
+        }
+        dict set tables $device $loaded($path)
+    }
+    return $tables
+}
+
+# Columns of one length, with the logarithms of I_D/W and g_ch/W. Currents
+# are interpolated on a log scale, because I_D/W nearly doubles from row to
+# row in weak inversion.
+proc bias::curve {table length} {
+    variable curves
+    set key [list [dict get $table file] $length]
+    if {[info exists curves($key)]} {
+        return $curves($key)
+    }
+    set curve [dict create]
+    foreach name [dict get $table columns] {
+        dict set curve $name {}
+    }
+    foreach row [gmid::rows $table $length] {
+        foreach name [dict get $table columns] value $row {
+            dict lappend curve $name $value
+        }
+    }
+    dict set curve ln_id [lmap value [dict get $curve id_w] {expr {log($value)}}]
+    dict set curve ln_gch [lmap value [dict get $curve gch_w] {expr {log($value)}}]
+    foreach name {vgs_v ln_id} {
+        set previous ""
+        foreach value [dict get $curve $name] {
+            if {$previous ne "" && $value <= $previous} {
+                error "$name of [dict get $table file] does not rise with V_GS at L = $length um"
+            }
+            set previous $value
+        }
+    }
+    dict set curve file [dict get $table file]
+    dict set curve length $length
+    set curves($key) $curve
+}
+
+# linear interpolation on a rising axis
+proc bias::lookup {curve axis name x} {
+    set xs [dict get $curve $axis]
+    set ys [dict get $curve $name]
+    set low 0
+    set high [expr {[llength $xs] - 1}]
+    if {$x < [lindex $xs $low] || $x > [lindex $xs $high]} {
+        error "$name by $axis: $x lies outside [dict get $curve file] at L = [dict get $curve length] um"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $xs $middle] <= $x} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set x0 [lindex $xs $low]
+    set y0 [lindex $ys $low]
+    expr {$y0 + ([lindex $ys $high] - $y0) * ($x - $x0) / ([lindex $xs $high] - $x0)}
+}
+
+proc bias::at_current {table length id_w name} {
+    lookup [curve $table $length] ln_id $name [expr {log($id_w)}]
+}
+
+proc bias::at_gate {table length vgs name} {
+    set curve [curve $table $length]
+    if {$name in {id_w gch_w}} {
+        return [expr {exp([lookup $curve vgs_v [string map {id_w ln_id gch_w ln_gch} $name] $vgs])}]
+    }
+    lookup $curve vgs_v $name $vgs
+}
+
+# V_GS at a current density and a V_DS other than the table's, shifted by
+# the drain's pull, dV_DS / (gm/gds)
+proc bias::vgs_at {table length id_w vds} {
+    variable vds_table
+    set vgs [at_current $table $length $id_w vgs_v]
+    expr {$vgs + ($vds_table - $vds) / [at_current $table $length $id_w gm_gds]}
+}
+
+# current gain of a mirror output whose V_DS is dv above its diode's
+proc bias::pull {table length id_w dv} {
+    expr {1.0 + $dv * [at_current $table $length $id_w gm_id] / [at_current $table $length $id_w gm_gds]}
+}
+
+# I_D/W at V_GS, carried on as a straight line past the last row. Only
+# the start-up pull-up uses it, whose V_SG is the supply, up to 1.98 V.
+proc bias::current_beyond {table length vgs} {
+    set curve [curve $table $length]
+    set x [dict get $curve vgs_v]
+    set y [dict get $curve id_w]
+    if {$vgs <= [lindex $x end]} {
+        return [at_gate $table $length $vgs id_w]
+    }
+    set slope [expr {([lindex $y end] - [lindex $y end-1]) / ([lindex $x end] - [lindex $x end-1])}]
+    expr {[lindex $y end] + $slope * ($vgs - [lindex $x end])}
+}
+
+# slope factor n from the weak-inversion plateau, gm/ID = 1 / (n V_T)
+proc bias::slope {table length temp} {
+    variable k
+    variable q
+    set peak [tcl::mathfunc::max {*}[dict get [curve $table $length] gm_id]]
+    expr {$q / ($k * ($temp + 273.15) * $peak)}
+}
+
+# Drain current at a small V_DS with the body on the source, as the forward
+# current less the reverse one, I(V_GS) - I(V_GS - n V_DS), scaled to the
+# table's own current at V_DS = 10 mV. The small-signal conductance at
+# V_DS = 0 follows the same way. Returns both.
+proc bias::triode {table length width vgs vds temp} {
+    set n [slope $table $length $temp]
+    set forward [at_gate $table $length $vgs id_w]
+    set scale [expr {0.01 * [at_gate $table $length $vgs gch_w] / ($forward - [at_gate $table $length [expr {$vgs - 0.01 * $n}] id_w])}]
+    set current [expr {$width * $scale * ($forward - [at_gate $table $length [expr {$vgs - $n * $vds}] id_w])}]
+    set conductance [expr {$width * $scale * $n * [at_gate $table $length $vgs gm_id] * $forward}]
+    list $current $conductance
+}
+
+#------------------------------------------------------------------------------
+# Core
+#------------------------------------------------------------------------------
+
+# The beta multiplier with its drain voltages. I2 flows in the PMOS diode
+# and the degenerated device N2, I1 in the NMOS diode N1. N2 sits in its
+# own p-well on its source, so the tables hold without body effect.
+proc bias::core {tables sizes vdd r_ref} {
+    variable w_core
+    variable p_unit
+    variable vds_table
+    dict for {name value} $sizes {
+        set [string map {bias. ""} $name] $value
+    }
+    set nlvt [dict get $tables nfet_01v8_lvt]
+    set plvt [dict get $tables [lindex $p_unit 0]]
+    lassign $p_unit - p_w p_l
+    set w1 [expr {$m_n1 * $w_core}]
+    set w2 [expr {$m_n2 * $w_core}]
+
+    set low 1e-8
+    set high 1e-4
+    for {set step 0} {$step < 60} {incr step} {
+        set i2 [expr {sqrt($low * $high)}]
+        set vsg [at_current $plvt $p_l [expr {$i2 / $p_w}] vgs_v]
+        set vgs1 $vds_table
+        for {set pass 0} {$pass < 3} {incr pass} {
+            set i1 [expr {$i2 * [pull $plvt $p_l [expr {$i2 / $p_w}] [expr {$vdd - $vgs1 - $vsg}]]}]
+            set vgs1 [vgs_at $nlvt $l_ref [expr {$i1 / $w1}] $vgs1]
+        }
+        set vgs2 [vgs_at $nlvt $l_ref [expr {$i2 / $w2}] [expr {$vdd - $vsg - $i2 * $r_ref}]]
+        if {$vgs1 - $vgs2 > $i2 * $r_ref} {
+            set low $i2
+        } else {
+            set high $i2
+        }
+    }
+    dict create i1 $i1 i2 $i2 vgs1 $vgs1 vsg $vsg
+}
+
+# each output into the IBIAS diode of an amplifier
+proc bias::output {tables sizes vdd core} {
+    variable p_unit
+    variable load
+    lassign $p_unit - p_w p_l
+    lassign $load device load_w load_l
+    set plvt [dict get $tables [lindex $p_unit 0]]
+    set i2 [dict get $core i2]
+    set m [dict get $sizes bias.m_out]
+    set i_out [expr {$m * $i2}]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set v_load [at_current [dict get $tables $device] $load_l [expr {$i_out / $load_w}] vgs_v]
+        set dv [expr {$vdd - $v_load - [dict get $core vsg]}]
+        set i_out [expr {$m * $i2 * [pull $plvt $p_l [expr {$i2 / $p_w}] $dv]}]
+    }
+    return $i_out
+}
+
+#------------------------------------------------------------------------------
+# Replica of M_a
+#------------------------------------------------------------------------------
+
+# The stack of core units is taken as one device ten times as long, whose
+# drain voltage barely matters, so it carries a tenth of a unit's current.
+# The loop holds the replica's V_DS at the drop of R_x, which is drawn as
+# R1, and its current at one unit of the low-current line.
+proc bias::replica {targets tables sizes vdd temp res i1 body_tc} {
+    variable stack
+    variable p_low
+    dict for {name value} $sizes {
+        set [string map {bias. ""} $name] $value
+    }
+    set n [targets::positive $targets servo.n]
+    set lvt  [dict get $tables nfet_01v8_lvt]
+    set plvt [dict get $tables [lindex $p_low 0]]
+    lassign $p_low - low_w low_l
+
+    set i_stack [expr {$i1 / $m_n1 / $stack}]
+    set i_unit [expr {$i_stack / $m_low}]
+    set id_w [expr {$i_unit / $low_w}]
+    set vsg [at_current $plvt $low_l $id_w vgs_v]
+    set r_x [res_xhigh_po $w_res $l_r1 $res $temp $body_tc]
+    set vref [expr {$vdd / 2.0}]
+    set vds [expr {$m_x * $r_x * $i_unit * [pull $plvt $low_l $id_w [expr {$vdd - $vref - $vsg}]]}]
+
+    set vgs 0.4
+    for {set pass 0} {$pass < 2} {incr pass} {
+        set i_rep [expr {$i_unit * [pull $plvt $low_l $id_w [expr {$vdd - $vref - $vgs - $vsg}]]}]
+        set low [expr {2.0 * $vds + 0.01}]
+        set high 1.2
+        if {[lindex [triode $lvt $ma_l $ma_w $high $vds $temp] 0] < $i_rep} {
+            error "the replica can't carry [format %.3g $i_rep] A at V_DS = [format %.4f $vds] V"
+        }
+        for {set step 0} {$step < 40} {incr step} {
+            set vgs [expr {($low + $high) / 2.0}]
+            if {[lindex [triode $lvt $ma_l $ma_w $vgs $vds $temp] 0] < $i_rep} {
+                set low $vgs
+            } else {
+                set high $vgs
+            }
+        }
+    }
+    set r_unit [expr {1.0 / [lindex [triode $lvt $ma_l $ma_w $vgs $vds $temp] 1]}]
+    dict create i_stack $i_stack i_unit $i_unit i_rep $i_rep vds_rep $vds vgs_ma $vgs \
+        r_ma [expr {$r_unit / $n}] r1 $r_x ma_ratio [expr {$r_unit / ($n * $r_x)}]
+}
+
+#------------------------------------------------------------------------------
+# Predictions
+#------------------------------------------------------------------------------
+
+# Figures of the cell at one corner. With body_tc = 0 the resistors are
+# taken as ngspice simulates them, and with 1 as the kit's model card
+# describes them, falling about 0.25 % per kelvin.
+proc bias::predict {targets sizes corner {body_tc 0}} {
+    variable pullup
+    variable m_por
+    variable c_l
+    variable c_inv
+    foreach key {process vdd temp res cap} {
+        if {![dict exists $corner $key]} {
+            error "a corner without $key can't be predicted"
+        }
+    }
+    set vdd  [dict get $corner vdd]
+    set temp [dict get $corner temp]
+    set res  [dict get $corner res]
+    set tables [tables $corner]
+    dict for {name value} $sizes {
+        set [string map {bias. ""} $name] $value
+    }
+
+    set core [core $tables $sizes $vdd [res_xhigh_po $w_res $l_rref $res $temp $body_tc]]
+    set i1 [dict get $core i1]
+    set i2 [dict get $core i2]
+    set i_out [output $tables $sizes $vdd $core]
+    set replica [replica $targets $tables $sizes $vdd $temp $res $i1 $body_tc]
+    set i_unit [dict get $replica i_unit]
+
+    # supply of the cell itself, without its outputs
+    set i_div [expr {$vdd / (2.0 * [res_xhigh_po $w_res $l_div $res $temp $body_tc])}]
+    # The pull-up is scaled from the 4 um rows as 1/L. Its narrow width
+    # leaves the figure about a quarter low, a percent of the supply.
+    lassign $pullup device pu_w pu_l
+    set i_pullup [expr {[current_beyond [dict get $tables $device] 4 $vdd] * $pu_w * 4.0 / $pu_l}]
+    set i_line [expr {[dict get $replica i_stack] + ($m_x + 2) * $i_unit}]
+    set idd_own [expr {$i1 + $i2 + 2.0 * $i_div + $i_pullup + $i_line}]
+
+    # power-on pulse, ending near VDD/2 on the timing capacitor
+    lassign [kit::mim [dict get $corner cap]] ca dw
+    set t_por [expr {$ca * pow($ct_side + $dw, 2) * $vdd / 2.0 / ($m_por * $i_unit)}]
+
+    # VREF_F filter, both pseudo-resistor devices at zero bias
+    set g_pr [expr {2.0 * $pr_w * [at_gate [dict get $tables nfet_01v8_lvt] $pr_l 0 gch_w]}]
+    set tau [expr {$c_inv * $cf_w * $c_l * $cf_m / $g_pr}]
+
+    dict create \
+        i_ref    $i2 \
+        i_a0     $i_out \
+        i_oa1    $i_out \
+        i_oa2    $i_out \
+        i_div    $i_div \
+        i_pullup $i_pullup \
+        i_unit   $i_unit \
+        i_rep    [dict get $replica i_rep] \
+        idd_own  $idd_own \
+        idd      [expr {$idd_own + 3.0 * $i_out}] \
+        vref     [expr {$vdd / 2.0}] \
+        vds_rep  [dict get $replica vds_rep] \
+        r_ma     [dict get $replica r_ma] \
+        r1       [dict get $replica r1] \
+        ma_ratio [dict get $replica ma_ratio] \
+        t_por    $t_por \
+        tau_filt $tau
+}
+
+#------------------------------------------------------------------------------
+# Sizing
+#------------------------------------------------------------------------------
+
+proc bias::whole {value message} {
+    if {abs($value - round($value)) > 1e-6 * abs($value) || round($value) < 1} {
+        error $message
+    }
+    expr {int(round($value))}
+}
+
+proc bias::size {targets} {
+    variable w_core
+    variable stack
+    variable m_por
+    variable pr_l
+    variable c_l
+    variable c_inv
+    foreach name {vdd i_ref i_out l_ref gm_id_ref k_ref w_res i_div i_unit ma_w ma_l ma_ratio c_filt tau_filt t_por c_vga} {
+        set $name [targets::positive $targets bias.$name]
+    }
+    set r1 [targets::positive $targets servo.r1]
+    set k_ref [whole $k_ref "bias.k_ref must be a whole number, got $k_ref"]
+    set m_out [whole [expr {$i_out / $i_ref}] "bias.i_out must be a whole multiple of bias.i_ref"]
+    set tt [dict create name tt process tt vdd $vdd temp 27 res nom cap nom]
+    set tables [tables $tt]
+    set lvt [dict get $tables nfet_01v8_lvt]
+
+    # core devices from gm/ID, in units of the table width
+    set w1 [expr {$i_ref / [gmid::at_gm_id $lvt $l_ref $gm_id_ref id_w]}]
+    set m_n1 [expr {max(1, int(round($w1 / $w_core)))}]
+    set m_low [expr {max(1, int(round($i_ref / $m_n1 / $stack / $i_unit)))}]
+    set cf_m [expr {max(1, int(round($c_filt / ($c_inv * $w_core * $c_l))))}]
+
+    set sizes [dict create \
+        bias.l_ref    [format %g $l_ref] \
+        bias.m_n1     $m_n1 \
+        bias.m_n2     [expr {$k_ref * $m_n1}] \
+        bias.w_res    [format %g $w_res] \
+        bias.l_rref   0 \
+        bias.m_out    $m_out \
+        bias.l_div    [res_length $w_res [expr {$vdd / 2.0 / $i_div}]] \
+        bias.m_low    $m_low \
+        bias.ma_w     [format %g $ma_w] \
+        bias.ma_l     [format %g $ma_l] \
+        bias.l_r1     [res_length $w_res $r1] \
+        bias.m_x      2 \
+        bias.pr_w     0 \
+        bias.pr_l     [format %g $pr_l] \
+        bias.cf_w     $w_core \
+        bias.cf_m     $cf_m \
+        bias.cg_side  [format %.2f [expr {sqrt($c_vga / $c_inv)}]] \
+        bias.ct_side  0]
+
+    # reference resistor for the output current at tt
+    set low  [res_xhigh_po $w_res 0.6]
+    set high [res_xhigh_po $w_res 400]
+    for {set step 0} {$step < 40} {incr step} {
+        set r_ref [expr {sqrt($low * $high)}]
+        if {[output $tables $sizes $vdd [core $tables $sizes $vdd $r_ref]] > $i_out} {
+            set low $r_ref
+        } else {
+            set high $r_ref
+        }
+    }
+    dict set sizes bias.l_rref [res_length $w_res $r_ref]
+
+    # Units through R_x for R(M_a) / R1 nearest the target at tt. The ratio
+    # rises with V_DS of the replica, so the search stops past the target.
+    set i1 [dict get [core $tables $sizes $vdd [res_xhigh_po $w_res [dict get $sizes bias.l_rref]]] i1]
+    set best ""
+    for {set m_x 2} {$m_x <= 60} {incr m_x} {
+        dict set sizes bias.m_x $m_x
+        set replica [replica $targets $tables $sizes $vdd 27 nom $i1 0]
+        set miss [expr {abs(log([dict get $replica ma_ratio] / $ma_ratio))}]
+        if {$best eq "" || $miss < [lindex $best 1]} {
+            set best [list $m_x $miss $replica]
+        }
+        if {[dict get $replica ma_ratio] > $ma_ratio} {
+            break
+        }
+    }
+    if {[lindex $best 1] > log(1.1)} {
+        error "no count of replica units gives R(M_a) / R1 within 10 % of $ma_ratio"
+    }
+    lassign $best m_x - replica
+    dict set sizes bias.m_x $m_x
+
+    # VREF_F pseudo-resistor for the filter time constant at tt
+    set c_f [expr {$c_inv * $w_core * $c_l * $cf_m}]
+    set g_w [at_gate $lvt $pr_l 0 gch_w]
+    dict set sizes bias.pr_w [format %.2f [expr {max(0.42, $c_f / (2.0 * $tau_filt * $g_w))}]]
+
+    # timing capacitor of the power-on pulse
+    set c_t [expr {$t_por * $m_por * [dict get $replica i_unit] / ($vdd / 2.0)}]
+    dict set sizes bias.ct_side [format %.2f [kit::mim_side $c_t]]
+    return $sizes
+}
+
+#------------------------------------------------------------------------------
+# Netlist
+#------------------------------------------------------------------------------
+
+proc bias::netlist {sizes} {
+    variable w_core
+    variable p_unit
+    variable p_low
+    variable n_low
+    variable stack
+    variable m_por
+    variable pullup
+    variable kick
+    variable inv_n
+    variable inv_p
+    variable switch_n
+    variable switch_p
+    variable c_l
+    dict for {name value} $sizes {
+        set [string map {bias. ""} $name] $value
+    }
+    set prefix sky130_fd_pr__
+    foreach name {p_unit p_low n_low pullup kick inv_n inv_p switch_n switch_p} {
+        lassign [set $name] device width length
+        set card($name) "$prefix$device w=$width l=$length"
+    }
+    set core "${prefix}nfet_01v8_lvt w=$w_core l=$l_ref"
+    set unit "${prefix}nfet_01v8_lvt w=$ma_w l=$ma_l"
+    set res  "${prefix}res_xhigh_po w=$w_res"
+    set mos  "${prefix}nfet_01v8"
+
+    set lines {}
+    for {set i 1} {$i <= $stack} {incr i} {
+        set top [expr {$i == 1 ? "VL" : "DV[expr {$i - 1}]"}]
+        set bottom [expr {$i == $stack ? "VSS" : "DV$i"}]
+        lappend lines [format "%-5s %-5s VN    %-5s VSS %s" XDV$i $top $bottom $core]
+    }
+    set divider [join $lines \n]
+
+    return [string trimleft [subst {
+*==============================================================================
+* bias.spice   bias cell, written by the sizer
+*==============================================================================
+
+.subckt bias VDD VSS VREF VREF_F IB_A0 IB_OA1 IB_OA2 VGA
+
+* beta multiplier, N2 in its own p-well on NR
+XN1   VN    VN    VSS   VSS $core m=$m_n1
+XN2   VP    VN    NR    NR  $core m=$m_n2
+XRR   NR    VSS   VSS       $res l=$l_rref
+XP1   VP    VP    VDD   VDD $card(p_unit)
+XP2   VN    VP    VDD   VDD $card(p_unit)
+
+* outputs to the amplifiers
+XIA0  IB_A0  VP   VDD   VDD $card(p_unit) m=$m_out
+XIO1  IB_OA1 VP   VDD   VDD $card(p_unit) m=$m_out
+XIO2  IB_OA2 VP   VDD   VDD $card(p_unit) m=$m_out
+
+* start-up
+XSP   SU    VSS   VDD   VDD $card(pullup)
+XSD   SU    VN    VSS   VSS $core
+XST   VP    SU    VSS   VSS $card(kick)
+
+* VREF divider and its copy for the replica
+XRD1  VDD   VREF  VSS       $res l=$l_div
+XRD2  VREF  VSS   VSS       $res l=$l_div
+XRC1  VDD   VC    VSS       $res l=$l_div
+XRC2  VC    VSS   VSS       $res l=$l_div
+
+* low-current line
+$divider
+XPL   VL    VL    VDD   VDD $card(p_low) m=$m_low
+
+* replica of M_a, all in one p-well on VC
+XPY   VGA   VL    VDD   VDD $card(p_low)
+XPG   GF    VL    VDD   VDD $card(p_low)
+XPX   VX    VL    VDD   VDD $card(p_low) m=[expr {$m_x - 1}]
+XRX   VX    VC    VSS       $res l=$l_r1
+XMG   GF    GF    VX    VC  $unit
+XMF   VGA   GF    VD    VC  $unit
+XMR   VD    VGA   VC    VC  $unit
+XCG   VSS   VGA   VSS   VSS $mos w=$cg_side l=$cg_side
+
+* return of the replica current from VC
+XPK   K2    VL    VDD   VDD $card(p_low)
+XNK2  K2    K2    K1    VSS $card(n_low)
+XNK1  K1    K1    VSS   VSS $card(n_low)
+XNS2  VC    K2    KS    VSS $card(n_low) m=[expr {$m_x + 1}]
+XNS1  KS    K1    VSS   VSS $card(n_low) m=[expr {$m_x + 1}]
+
+* Power-on pulse. It is timed from the start of the reference, so it
+* covers supply ramps up to about 30 us.
+XPT   PT    VL    VDD   VDD $card(p_low) m=$m_por
+XCT   PT    VSS   ${prefix}cap_mim_m3_1 w=$ct_side l=$ct_side
+XI1P  POR   PT    VDD   VDD $card(inv_p)
+XI1N  POR   PT    VSS   VSS $card(inv_n)
+XI2P  PORB  POR   VDD   VDD $card(inv_p)
+XI2N  PORB  POR   VSS   VSS $card(inv_n)
+
+* VREF_F filter, pseudo-resistor in deep n-well, shorted during the pulse
+XSWN  VREF  POR   VREF_F VSS $card(switch_n)
+XSWP  VREF  PORB  VREF_F VDD $card(switch_p)
+XPRA  VREF  VREF  VREF_F VREF_F ${prefix}nfet_01v8_lvt w=$pr_w l=$pr_l
+XPRB  VREF_F VREF_F VREF VREF   ${prefix}nfet_01v8_lvt w=$pr_w l=$pr_l
+XCF   VSS   VREF_F VSS  VSS $mos w=$cf_w l=$c_l m=$cf_m
+
+.ends bias
+}]]
+}
