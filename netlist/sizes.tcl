@@ -23,8 +23,8 @@ amp.m_out                30
 amp.m_float              1
 amp.cm_side              14.82
 amp.cf_side              7.60
-aux1.w_pair              67.13
-aux1.nf_pair             7
+aux1.w_pair              86.13
+aux1.nf_pair             9
 aux1.l_pair              1
 aux1.w_mirror            8.7
 aux1.l_mirror            4
@@ -34,10 +34,10 @@ aux1.l_drive             0.5
 aux1.m_tail              2
 aux1.m_out               6
 aux1.l_zero              24.45
-aux1.cc_side             21.23
+aux1.cc_side             21.46
 aux1.cc_m                2
-aux2.w_pair              54.90
-aux2.nf_pair             6
+aux2.w_pair              67.27
+aux2.nf_pair             7
 aux2.l_pair              1
 aux2.w_mirror            34.7
 aux2.l_mirror            4
@@ -47,7 +47,7 @@ aux2.l_drive             0.5
 aux2.m_tail              8
 aux2.m_out               10
 aux2.l_zero              14.20
-aux2.cc_side             24.10
+aux2.cc_side             24.61
 aux2.cc_m                5
 bias.l_ref               2
 bias.m_n1                2
