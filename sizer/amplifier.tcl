@@ -31,8 +31,8 @@ proc amplifier::res_high_po {w l {corner nom}} {
 }
 
 proc amplifier::res_high_po_length {w r} {
-    set rs   [kit::parameter parameters_res_nom.spice sw_sky130_fd_pr__res_high_po_rs]
-    set head [kit::parameter parameters_res_nom.spice sw_poly_head_res]
+    set rs   [kit::corner_value parameters_res_nom.spice sw_sky130_fd_pr__res_high_po_rs]
+    set head [kit::corner_value parameters_res_nom.spice sw_poly_head_res]
     set weff [expr {$w - 0.001}]
     set l [expr {($r - 345.8312 * $head / ($weff + 0.1558)) * $weff / $rs - 0.247}]
     if {$l < 0.5} {

@@ -4,9 +4,8 @@
 
 namespace eval kit {}
 
-# The nominal value of a .param in one of the kit's continuous parameter
-# files, e.g. sw_cap_mim_ca = {2e-15+corner_factor*0.0}.
-proc kit::parameter {file name} {
+# text of one of the kit's continuous parameter files
+proc kit::parameter_file {file} {
     set path [spice::pdk_root]/libs.tech/combined/continuous/$file
     if {![file isfile $path]} {
         error "the kit has no parameter file $path"
@@ -14,11 +13,7 @@ proc kit::parameter {file name} {
     set handle [open $path r]
     set text [read $handle]
     close $handle
-    set pattern [format {(?n)^\.param\s+%s\s*=\s*\{?([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)} $name]
-    if {![regexp $pattern $text -> value]} {
-        error "$path has no numeric .param $name"
-    }
-    return [expr {double($value)}]
+    return $text
 }
 
 # MIM capacitance per area (F/um2) and edge growth (um) at a cap corner
@@ -31,17 +26,11 @@ proc kit::mim {{corner nom}} {
 # The kit writes each corner as {nominal+corner_factor*step}, and every
 # section of its library sets corner_factor to 1.
 proc kit::corner_value {file name} {
-    set path [spice::pdk_root]/libs.tech/combined/continuous/$file
-    if {![file isfile $path]} {
-        error "the kit has no parameter file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [parameter_file $file]
     set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
     set pattern [format {(?n)^\.param\s+%s\s*=\s*\{(%s)\+corner_factor\*(%s)\}} $name $number $number]
     if {![regexp $pattern $text -> base step]} {
-        error "$path has no corner form for .param $name"
+        error "$file has no corner form for .param $name"
     }
     expr {double($base) + double($step)}
 }

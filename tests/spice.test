@@ -62,6 +62,28 @@ test spice-2.4 {a PDK_ROOT without the kit is refused} -setup {
 } -returnCodes error -match glob -result {*PDK_ROOT must name*}
 
 #------------------------------------------------------------------------------
+# Kit parameters
+#------------------------------------------------------------------------------
+
+test spice-4.1 {the low cap corner is the nominal plus one step} -body {
+    list [kit::corner_value parameters_cap_low.spice sw_cap_mim_ca] [kit::corner_value parameters_res_high.spice sw_sky130_fd_pr__res_xhigh_po_rs]
+} -result {1.78e-15 2300.0}
+
+test spice-4.2 {a parameter the kit lacks is refused} -body {
+    kit::corner_value parameters_cap_nom.spice sw_nokit_ca
+} -returnCodes error -match glob -result {*no corner form*}
+
+test spice-4.3 {a parameter file the kit lacks is refused} -body {
+    kit::corner_value parameters_cap_nokit.spice sw_cap_mim_ca
+} -returnCodes error -match glob -result {*no parameter file*}
+
+# 6.13 pF over units of at most 25 um: 1.265 pF each, so 5 units of
+# 1.226 pF, sqrt(1.226 pF / 2 fF/um2) - 0.15 = 24.61 um
+test spice-4.4 {a large MIM splits into equal units of 25 um or less} -body {
+    kit::mim_units 6.13e-12
+} -result {24.61 5}
+
+#------------------------------------------------------------------------------
 # Printed values
 #------------------------------------------------------------------------------
 
