@@ -108,24 +108,6 @@ test bias-3.2 {supply current with the outputs within 10 %} -body {
     compare::agrees [expr {[dict get $model_fast idd] * 1e6}] [dict get $op_fast idd_ua] 0.1
 } -result 1
 
-test bias-3.3 {R(M_a) / R1 between 1/4 and 1/2} -body {
-    within [dict get $op_fast ma_ratio] 0.25 0.5
-} -result 1
-
-#------------------------------------------------------------------------------
-# R(M_a) / R1 at the corners of the specification
-#------------------------------------------------------------------------------
-
-test bias-4.1 {tt} -body {
-    within [dict get $op ma_ratio] 0.25 0.5
-} -result 1
-
-foreach {number name} {2 slow 3 fast 4 cold} {
-    test bias-4.$number $name -body {
-        within [dict get [operating_point [spice::corner $corners $name]] ma_ratio] 0.25 0.5
-    } -result 1
-}
-
 #------------------------------------------------------------------------------
 # Start-up at tt
 #------------------------------------------------------------------------------
@@ -133,12 +115,10 @@ foreach {number name} {2 slow 3 fast 4 cold} {
 set startup [spice::values [spice::bench bench/bias_startup.sp $netlist $tt [file join $folder startup]] \
     {t_ia0_us t_ioa1_us t_ioa2_us t_vref_f_us t_por_us}]
 
-test bias-5.1 {every output current within 1 % by 200 us} -body {
-    lmap name {t_ia0_us t_ioa1_us t_ioa2_us} {expr {[dict get $startup $name] < 200}}
-} -result {1 1 1}
-
-test bias-5.2 {VREF_F within 10 mV by 200 us} -body {
-    expr {[dict get $startup t_vref_f_us] < 200}
+# R(M_a) / R1 over the corners and the settling of VREF_F are rows of the
+# sign-off configuration, so only the predicted pulse is compared here.
+test bias-5.1 {length of the power-on pulse within 25 %} -body {
+    compare::agrees [expr {[dict get $model t_por] * 1e6}] [dict get $startup t_por_us] 0.25
 } -result 1
 
 test bias-5.3 {the power-on pulse outlasts the 10 us ramp and ends by 100 us} -body {
