@@ -54,16 +54,11 @@ proc aux::worst_ripple {v_out r1 r_ma c_ra c_in f_u f_low f_high} {
 
 # Pelgrom coefficient of a device's threshold, in V um, from the kit
 proc aux::pelgrom {device} {
-    set path [spice::pdk_root]/libs.tech/combined/continuous/models_fet.spice
-    foreach file [glob -nocomplain [spice::pdk_root]/libs.tech/combined/continuous/*.spice] {
-        set handle [open $file r]
-        set text [read $handle]
-        close $handle
-        if {[regexp [format {(?n)^\+?\s*sw_mm_vth0_sky130_fd_pr__%s\s*=\s*([-+0-9.eE]+)} $device] $text -> value]} {
-            return [expr {double($value)}]
-        }
+    set text [kit::parameter_file models_global.spice]
+    if {![regexp [format {(?n)^\+?\s*sw_mm_vth0_sky130_fd_pr__%s\s*=\s*([-+0-9.eE]+)} $device] $text -> value]} {
+        error "the kit gives no threshold mismatch for $device"
     }
-    error "the kit gives no threshold mismatch for $device"
+    expr {double($value)}
 }
 
 # Input offset sigma of the pair and its mirror load

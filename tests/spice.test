@@ -61,6 +61,14 @@ test spice-2.4 {a PDK_ROOT without the kit is refused} -setup {
     set ::env(PDK_ROOT) $saved
 } -returnCodes error -match glob -result {*PDK_ROOT must name*}
 
+# The runner appends the corner's vdd after the deck's own default, as
+# sign-off does, so the last .param must win.
+test spice-3.8 {a bench runs at the corner's supply, not the deck's default} -body {
+    set deck [write_file [file join $folder supply.sp] "supply bench\n.param vdd=1.8\nvdd vdd 0 {vdd}\nr1 vdd 0 1k\n.control\nop\nlet supply = v(vdd)\nprint supply\n.endc\n.end\n"]
+    set slow [spice::corner [spice::corners signoff/channel.limits.toml] slow]
+    dict get [spice::values [spice::bench $deck {} $slow [file join $folder supply]] supply] supply
+} -result 1.62
+
 #------------------------------------------------------------------------------
 # Kit parameters
 #------------------------------------------------------------------------------
