@@ -94,9 +94,11 @@ plan that brings it.
 The findings below came from the sizer's runs and the schematic benches.
 R8 came from the pseudo-resistor sweep of the sizer at the four corners
 (netlist/report.txt, written by ``make sizes``), R9 and R10 from the
-open-loop bench of A0 (bench/tia_open.sp) at tt and at the slow corner, and
+open-loop bench of A0 (bench/tia_open.sp) at tt and at the slow corner,
 R11 to R13 from the bias cell's benches (bench/bias_op.sp,
-bench/bias_startup.sp) and a lone res_xhigh_po swept over temperature.
+bench/bias_startup.sp) and a lone res_xhigh_po swept over temperature, and
+R14 from a noise case of A0 closed through C_F with the pseudo-resistor
+(tests/cases/tia_noise_ideal.sp).
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +174,26 @@ bench/bias_startup.sp) and a lone res_xhigh_po swept over temperature.
      - To be carried by the servo's sizing (delivery step 4), which must
        add decoupling on VGA or bound the RS ripple at M_a's gate.
      - The loop and offset_carrier benches (delivery step 6).
+   * - R14
+     - high
+     - Noise of the tail current moves the common source of A0's pair.
+       VREF_F holds one gate while VG is a capacitive node, so the gate
+       capacitance of the VG-side device turns the movement into an input
+       current of about ω (C_gs + A1 C_gd) i_tail / (2 g_m). The reference
+       diode's 1/f noise, mirrored 1:80 into the tail, gave 174 fA/√Hz at
+       500 kHz, and the channel 185 fA/√Hz against the 80 fA/√Hz row, with
+       ideal IBIAS and VREF_F, C_E = 300 fF and +4 nA at tt. The open-loop
+       bench drives VG through 1 F and could not see the path.
+     - The tail gate is filtered by two nfet_01v8_lvt segments in triode,
+       gates on VDD, and 7.3 pF of MOS capacitance, with a corner of
+       20 kHz at tt and 8 kHz at the slow corner. A0 is benched in the TIA
+       configuration with the bias cell's own outputs (bench/tia_noise.sp),
+       and the sizer's noise prediction carries the tail path, the
+       balance at VREF_F and the bias noise. The same case now gives
+       64 fA/√Hz.
+     - Row tia_noise at every corner and C_VG, with its planted fault
+       tests/faults/tail_filter_removed.patch; the failing case and its
+       return without the filter (tests/amplifier.test).
 
 3. Cases of the second review
 =============================

@@ -23,6 +23,8 @@ amp.m_out                30
 amp.m_float              1
 amp.cm_side              14.82
 amp.cf_side              7.60
+amp.n_filter             2
+amp.m_filter             10
 aux1.w_pair              86.13
 aux1.nf_pair             9
 aux1.l_pair              1

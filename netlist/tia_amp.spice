@@ -6,7 +6,7 @@
 
 * reference and nMOS sinks
 XB0   IBIAS IBIAS VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=1
-XT1   T1    IBIAS VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=80
+XT1   T1    TG    VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=80
 XT2   T2    IBIAS VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=8
 XSP   VBP   IBIAS VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=1
 XSC   VBPC  IBIAS VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=1
@@ -18,6 +18,13 @@ XPC   VBPC  VBPC  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2.67 l=2
 XPS   VBNC  VBP   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2
 XPSB  VBNAB VBP   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2
 XNC   VBNC  VBNC  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1
+
+* Tail-gate filter. The noise of the reference diode and of the bias
+* current, mirrored 1:80, would move the common source and reach VG
+* through the gate capacitance of the VG-side input.
+XRF1  IBIAS VDD   TF1   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20
+XRF2  TF1   VDD   TG    VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20
+XCT   VSS   TG    VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=10
 
 * input pair, VG inverting
 XM1   D1    VG     T1   VSS sky130_fd_pr__nfet_01v8_lvt w=477.12 l=0.5 nf=48

@@ -16,6 +16,14 @@ namespace eval amplifier {
     # output units, 10 uA each at the quiescent point
     variable n_out  {nfet_01v8_lvt 4 0.5}
     variable p_out  {pfet_01v8_lvt 4 0.5}
+
+    # tail-gate filter: triode segments with their gates on VDD, and MOS
+    # capacitor units from the tail gate to VSS
+    variable filter_r {nfet_01v8_lvt 0.42 20}
+    variable filter_c {nfet_01v8_lvt 10 10}
+
+    # filter parts measured so far, by corner name
+    variable measured
 }
 
 #------------------------------------------------------------------------------
@@ -51,6 +59,65 @@ proc amplifier::fingers {width} {
     set nf [expr {max(1, int(ceil($width / 10.0 - 1e-9)))}]
     set finger [expr {round($width / $nf * 100.0) / 100.0}]
     list [format %.2f [expr {$finger * $nf}]] $nf
+}
+
+#------------------------------------------------------------------------------
+# Tail-gate filter
+#------------------------------------------------------------------------------
+
+# Resistance of one filter segment and capacitance of one unit at a corner
+# of the specification, from ngspice. The segment's source sits on the
+# reference diode, so its body effect is the one in the cell, and the
+# tables, taken at V_SB = 0, can't give it. The segment carries no DC
+# current, so 1 A of AC current into its far end reads its resistance.
+proc amplifier::filter_parts {targets corner folder} {
+    variable measured
+    variable n_unit
+    variable filter_r
+    variable filter_c
+    set key [list [dict get $corner name] [file normalize $folder]]
+    if {[info exists measured($key)]} {
+        return $measured($key)
+    }
+    set prefix sky130_fd_pr__
+    lassign $n_unit nu nu_w nu_l
+    lassign $filter_r rd rw rl
+    lassign $filter_c cd cw cl
+    set i_ref [targets::positive $targets amp.i_ref]
+
+    set lines [list "tail-gate filter parts at [dict get $corner name]"]
+    lappend lines {*}[spice::model_lines $corner] ".temp [dict get $corner temp]" \
+        "vdd vdd 0 [dict get $corner vdd]" \
+        "ir  vdd ibr dc $i_ref" "xbr ibr ibr 0 0 $prefix$nu w=$nu_w l=$nu_l" \
+        "xr  ibr vdd far 0 $prefix$rd w=$rw l=$rl" "it  0 far dc 0 ac 1" \
+        "ic  vdd ibc dc $i_ref" "xbc ibc ibc 0 0 $prefix$nu w=$nu_w l=$nu_l" \
+        "ec  top mid ibc 0 1" "vc  mid 0 dc 0" \
+        "xc  0 top 0 0 $prefix$cd w=$cw l=$cl" \
+        .control op "let v_gate = v(ibr)" "print v_gate" \
+        "ac lin 1 1 1" "let r_seg = real(v(far) - v(ibr))" "print r_seg" \
+        "alter vc ac = 1" "alter it ac = 0" "ac lin 1 100k 100k" \
+        "let c_unit = abs(imag(i(vc))) / (2 * pi * 100k)" "print c_unit" .endc .end
+    set log [spice::run [file join $folder [dict get $corner name]] filter [join $lines \n]]
+    set parts [spice::values $log {v_gate r_seg c_unit}]
+    dict for {name value} $parts {
+        if {$value <= 0} {
+            error "the tail-gate filter reads $name = $value at [dict get $corner name]"
+        }
+    }
+    set measured($key) $parts
+}
+
+# Segments and capacitor units for the corner frequency and capacitance of
+# the targets at tt
+proc amplifier::filter_size {targets tt folder} {
+    variable pi
+    set parts [filter_parts $targets $tt $folder]
+    set f_c [targets::positive $targets amp.tail_fc]
+    set c_target [targets::positive $targets amp.tail_c]
+    set m [expr {max(1, int(round($c_target / [dict get $parts c_unit])))}]
+    set c [expr {$m * [dict get $parts c_unit]}]
+    set n [expr {max(1, int(round(1.0 / (2.0 * $pi * $f_c * $c * [dict get $parts r_seg]))))}]
+    list $n $m
 }
 
 #------------------------------------------------------------------------------
@@ -103,7 +170,7 @@ proc amplifier::tables {corner} {
     return $tables
 }
 
-proc amplifier::size {targets} {
+proc amplifier::size {targets tt folder} {
     variable pi
     variable p_unit
     set tables [tables tt_27]
@@ -147,6 +214,11 @@ proc amplifier::size {targets} {
         amp.cm_side   0 \
         amp.cf_side   [format %.2f [kit::mim_side $c_f]]]
 
+    # tail-gate filter
+    lassign [filter_size $targets $tt $folder] n_filter m_filter
+    dict set sizes amp.n_filter $n_filter
+    dict set sizes amp.m_filter $m_filter
+
     # Miller capacitors from the target GBW, split between GP and GN
     set model [stages $targets $sizes tt_27 nom nom]
     set c_m [expr {[dict get $model a1] * [dict get $model gm2_eff] / (2.0 * $pi * $gbw)}]
@@ -160,7 +232,9 @@ proc amplifier::size {targets} {
 
 # Small-signal figures of the three stages from the tables of one device
 # corner, with the load resistors and MIM capacitors at their own corners.
-proc amplifier::stages {targets sizes corner res cap} {
+# Every current follows the reference, which scale multiplies, because the
+# bias cell's output moves over the corners.
+proc amplifier::stages {targets sizes corner res cap {scale 1.0}} {
     variable pi
     variable k
     variable p_unit
@@ -172,6 +246,9 @@ proc amplifier::stages {targets sizes corner res cap} {
     }
     foreach name {i_ref i_pair i_fold i_cascode i_out c_f c_load} {
         set $name [targets::positive $targets amp.$name]
+    }
+    foreach name {i_ref i_pair i_fold i_cascode i_out} {
+        set $name [expr {$scale * [set $name]}]
     }
     set tables [tables $corner]
     set lvt  [dict get $tables nfet_01v8_lvt]
@@ -288,6 +365,109 @@ proc amplifier::tia_loop {model c_vg} {
     dict create beta $beta f_c $f_c pm $pm
 }
 
+# Input-referred current noise of A0 in the TIA configuration, VG loaded by
+# c_ext and closed through C_F, fed by the bias cell. Four paths add:
+#   - the amplifier's own input noise times w C_VG, with C_VG = c_ext + C_in + C_F;
+#   - tail noise, which moves the common source by i_t / 2 gm. It pushes
+#     (C_gs + A1 C_gd) v_s into VG, and the same share moves VREF_F against
+#     its own capacitance, which VG then follows, so the two cancel in part;
+#   - reference diode, bias current and filter resistor noise on the tail
+#     gate, through the filter;
+#   - the VREF_F pseudo-resistor's noise on its capacitor.
+# The res_xhigh_po bodies of the bias cell are noiseless in ngspice, so their
+# noise is kept apart as the hand part: the VREF divider through the VREF_F
+# filter and the reference resistor through the tail-gate filter.
+proc amplifier::tia_noise {targets sizes corner c_ext folder} {
+    variable pi
+    variable k
+    variable n_unit
+    variable filter_r
+    dict for {name value} $sizes {
+        if {[string match amp.* $name]} {
+            set [string range $name 4 end] $value
+        }
+    }
+    set temp [dict get $corner temp]
+    set table_corner [dict get $corner process]_[format %g $temp]
+    set bias [bias::predict $targets $sizes $corner]
+    set scale [expr {[dict get $bias i_a0] / [targets::positive $targets amp.i_ref]}]
+    set model [stages $targets $sizes $table_corner [dict get $corner res] [dict get $corner cap] $scale]
+    set tables [tables $table_corner]
+    set lvt  [dict get $tables nfet_01v8_lvt]
+    set nfet [dict get $tables [lindex $n_unit 0]]
+    set plvt [dict get $tables pfet_01v8_lvt]
+    set kt4 [expr {4.0 * $k * ($temp + 273.15)}]
+    set i_ref [expr {$scale * [targets::positive $targets amp.i_ref]}]
+    set i_pair [expr {$scale * [targets::positive $targets amp.i_pair]}]
+
+    # input pair and the capacitance on both inputs
+    set gm1 [dict get $model gm1]
+    set a1 [dict get $model a1]
+    set id_w1 [expr {$i_pair / $w_pair}]
+    set c_gg [expr {$w_pair * [gmid::at_id_w $lvt $l_pair $id_w1 cgg_w]}]
+    set c_gd [expr {$w_pair * [gmid::at_id_w $lvt $l_pair $id_w1 cgd_w]}]
+    set c_gb [expr {$w_pair * [gmid::at_id_w $lvt $l_pair $id_w1 cgb_w]}]
+    set c_couple [expr {$c_gg - $c_gd - $c_gb + $a1 * $c_gd}]
+    set c_vg [expr {$c_ext + [dict get $model c_in] + [dict get $model c_f]}]
+    set c_ref [expr {[bias::filter_capacitance $sizes] + $c_gg}]
+    set balance [expr {abs(1.0 - $c_vg / $c_ref)}]
+
+    # sink units and bias-cell devices
+    lassign $n_unit - nu_w nu_l
+    set id_w_unit [expr {$i_ref / $nu_w}]
+    set gm_unit [expr {[gmid::at_id_w $nfet $nu_l $id_w_unit gm_id] * $i_ref}]
+    lassign [bias::core_unit] - bp_w bp_l
+    set i_core [dict get $bias i_ref]
+    set id_w_core [expr {$i_core / $bp_w}]
+    set gm_core [expr {[gmid::at_id_w $plvt $bp_l $id_w_core gm_id] * $i_core}]
+    set m_out [dict get $sizes bias.m_out]
+    set r_ref [bias::res_xhigh_po [dict get $sizes bias.w_res] [dict get $sizes bias.l_rref] [dict get $corner res] $temp]
+    set r_div [bias::res_xhigh_po [dict get $sizes bias.w_res] [dict get $sizes bias.l_div] [dict get $corner res] $temp]
+    set tau_ref [dict get $bias tau_filt]
+
+    set filter [filter_parts $targets $corner $folder]
+    set r_filter [expr {$n_filter * [dict get $filter r_seg]}]
+    set c_filter [expr {$m_filter * [dict get $filter c_unit] + $m_tail1 * $nu_w * [gmid::at_id_w $nfet $nu_l $id_w_unit cgg_w]}]
+
+    set result [dict create c_vg $c_vg c_couple $c_couple c_ref $c_ref r_filter $r_filter c_filter $c_filter \
+        f_tail [expr {1.0 / (2.0 * $pi * $r_filter * $c_filter)}]]
+    foreach {name f} {100k 1e5 500k 5e5} {
+        set w [expr {2.0 * $pi * $f}]
+        set unit [expr {$kt4 * [gmid::at_id_w $nfet $nu_l $id_w_unit gamma] * $gm_unit \
+            + pow($gm_unit * [gmid::at_id_w $nfet $nu_l $id_w_unit vfl_$name], 2) / ($nu_w * $nu_l)}]
+        set core [expr {$kt4 * [gmid::at_id_w $plvt $bp_l $id_w_core gamma] * $gm_core \
+            + pow($gm_core * [gmid::at_id_w $plvt $bp_l $id_w_core vfl_$name], 2) / ($bp_w * $bp_l)}]
+
+        # The four core devices of the beta multiplier are taken as equal
+        # sources at the mirror gate, a rough figure that the tail-gate
+        # filter makes small.
+        set bias_current [expr {$m_out * $core + 4.0 * $m_out * $m_out * $core}]
+        set hand_current [expr {$m_out * $m_out * $kt4 / $r_ref}]
+        set through [expr {1.0 + pow($w * $r_filter * $c_filter, 2)}]
+        set v_gate [expr {(($unit + $bias_current) / pow($gm_unit, 2) + $kt4 * $r_filter) / $through}]
+        set v_hand [expr {$hand_current / pow($gm_unit, 2) / $through}]
+        set i_tail [expr {$m_tail1 * $unit + pow($m_tail1 * $gm_unit, 2) * $v_gate}]
+        set i_hand [expr {pow($m_tail1 * $gm_unit, 2) * $v_hand}]
+
+        set to_input [expr {pow($w * $c_couple * $balance / (2.0 * $gm1), 2)}]
+        set own [expr {pow([dict get $model en_$name] * $w * $c_vg, 2)}]
+        set tail [expr {$i_tail * $to_input}]
+
+        # The VREF_F pseudo-resistor's current noise into its capacitor
+        # reaches VG as a current, flat over frequency.
+        set reference [expr {$kt4 * [bias::filter_capacitance $sizes] / $tau_ref * pow($c_vg / $c_ref, 2)}]
+        set divider [expr {$kt4 * $r_div / 2.0 / (1.0 + pow($w * $tau_ref, 2)) * pow($w * $c_vg, 2)}]
+        set hand [expr {$i_hand * $to_input + $divider}]
+        dict set result own_$name  [expr {sqrt($own)}]
+        dict set result tail_$name [expr {sqrt($tail)}]
+        dict set result ref_$name  [expr {sqrt($reference)}]
+        dict set result in_$name   [expr {sqrt($own + $tail + $reference)}]
+        dict set result hand_$name [expr {sqrt($hand)}]
+        dict set result all_$name  [expr {sqrt($own + $tail + $reference + $hand)}]
+    }
+    return $result
+}
+
 proc amplifier::supply {targets sizes} {
     foreach name {i_ref i_pair i_fold i_cascode i_out} {
         set $name [targets::positive $targets amp.$name]
@@ -298,6 +478,8 @@ proc amplifier::supply {targets sizes} {
 # gate area of every device and the MIM and resistor areas, times 3 for
 # wiring and spacing
 proc amplifier::area {sizes} {
+    variable filter_r
+    variable filter_c
     variable n_unit
     variable p_unit
     variable n_mirror
@@ -313,7 +495,8 @@ proc amplifier::area {sizes} {
         + $unit_p * (4 + 2 * $m_source + 2 * $m_cascode) \
         + 2 * $m_cascode * [lindex $n_mirror 1] * [lindex $n_mirror 2] \
         + ($m_out + $m_float + 2) * ([lindex $n_out 1] * [lindex $n_out 2] + [lindex $p_out 1] * [lindex $p_out 2])}]
-    set passives [expr {2 * pow($cm_side, 2) + pow($cf_side, 2) + 2 * $w_load * $l_load}]
+    set passives [expr {2 * pow($cm_side, 2) + pow($cf_side, 2) + 2 * $w_load * $l_load \
+        + $n_filter * [lindex $filter_r 1] * [lindex $filter_r 2] + $m_filter * [lindex $filter_c 1] * [lindex $filter_c 2]}]
     expr {3.0 * ($devices + $passives)}
 }
 
@@ -322,6 +505,8 @@ proc amplifier::area {sizes} {
 #------------------------------------------------------------------------------
 
 proc amplifier::netlist {sizes} {
+    variable filter_r
+    variable filter_c
     variable n_unit
     variable p_unit
     variable n_out
@@ -346,6 +531,16 @@ proc amplifier::netlist {sizes} {
     set fold "${prefix}nfet_01v8_lvt w=$w_fold l=$l_fold nf=$nf_fold"
     set load "${prefix}res_high_po w=$w_load l=$l_load"
     set miller "${prefix}cap_mim_m3_1 w=$cm_side l=$cm_side"
+    lassign $filter_r rd rw rl
+    lassign $filter_c cd cw cl
+    set filter {}
+    for {set i 1} {$i <= $n_filter} {incr i} {
+        set from [expr {$i == 1 ? "IBIAS" : "TF[expr {$i - 1}]"}]
+        set to [expr {$i == $n_filter ? "TG" : "TF$i"}]
+        lappend filter [format "%-5s %-5s VDD   %-5s VSS %s" XRF$i $from $to "$prefix$rd w=$rw l=$rl"]
+    }
+    lappend filter "XCT   VSS   TG    VSS   VSS $prefix$cd w=$cw l=$cl m=$m_filter"
+    set filter [join $filter \n]
 
     return [string trimleft [subst {
 *==============================================================================
@@ -356,7 +551,7 @@ proc amplifier::netlist {sizes} {
 
 * reference and nMOS sinks
 XB0   IBIAS IBIAS VSS   VSS $nu
-XT1   T1    IBIAS VSS   VSS $nu m=$m_tail1
+XT1   T1    TG    VSS   VSS $nu m=$m_tail1
 XT2   T2    IBIAS VSS   VSS $nu m=$m_tail2
 XSP   VBP   IBIAS VSS   VSS $nu
 XSC   VBPC  IBIAS VSS   VSS $nu
@@ -368,6 +563,11 @@ XPC   VBPC  VBPC  VDD   VDD $pc
 XPS   VBNC  VBP   VDD   VDD $pu
 XPSB  VBNAB VBP   VDD   VDD $pu
 XNC   VBNC  VBNC  VSS   VSS $nc
+
+* Tail-gate filter. The noise of the reference diode and of the bias
+* current, mirrored 1:$m_tail1, would move the common source and reach VG
+* through the gate capacitance of the VG-side input.
+$filter
 
 * input pair, VG inverting
 XM1   D1    VG     T1   VSS $pair

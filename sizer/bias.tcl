@@ -395,6 +395,19 @@ proc bias::predict {targets sizes corner {body_tc 0}} {
         tau_filt $tau
 }
 
+# MOS capacitance of the VREF_F filter
+proc bias::filter_capacitance {sizes} {
+    variable c_inv
+    variable c_l
+    expr {$c_inv * [dict get $sizes bias.cf_w] * $c_l * [dict get $sizes bias.cf_m]}
+}
+
+# pMOS unit of the core and outputs
+proc bias::core_unit {} {
+    variable p_unit
+    return $p_unit
+}
+
 #------------------------------------------------------------------------------
 # Sizing
 #------------------------------------------------------------------------------

@@ -54,10 +54,7 @@ proc sizer::report_text {targets pr servo_rows} {
 
 # A0 predictions at the typical and slow corners
 proc sizer::amplifier_report {targets sizes} {
-    set c_other_min [expr {[targets::number $targets amp.c_stray] + [targets::number $targets servo.cz] \
-        + [targets::number $targets amp.c_e_min] + [targets::number $targets amp.c_wiring]}]
-    set c_other_max [expr {$c_other_min - [targets::number $targets amp.c_e_min] \
-        + [targets::number $targets amp.c_e_max] + [targets::number $targets amp.c_bank]}]
+    lassign [c_ext_bounds $targets] c_other_min c_other_max
     set lines [list "# TIA amplifier A0, predictions" \
         [format "# %-22s %-12s %-12s %s" figure tt slow unit]]
     set columns {}
@@ -91,6 +88,40 @@ proc sizer::amplifier_report {targets sizes} {
     lappend lines [format "  %-22s %-12.4g %-12s %s" supply_ma [expr {[amplifier::supply $targets $sizes] * 1e3}] - mA]
     lappend lines [format "  %-22s %-12.0f %-12s %s" area_um2 [amplifier::area $sizes] - um2]
     join $lines \n
+}
+
+# A0 noise in the TIA configuration at every corner, VG loaded at its
+# smallest and largest, with the bias cell's current at the corner. The
+# hand part is the res_xhigh_po noise that ngspice leaves out.
+proc sizer::tia_noise_report {targets sizes corners folder} {
+    lassign [c_ext_bounds $targets] c_min c_max
+    set lines [list "# A0 input current noise in the TIA configuration, predictions" \
+        "# c_ext is C_VG outside A0 and C_F; in_* is what ngspice can show, hand_500k" \
+        "# the res_xhigh_po noise it leaves out, all_500k both" \
+        [format "# %-8s %-8s %-10s %-10s %-10s %-10s %-10s %-10s %s" corner c_ext_pf in_100k in_500k own_500k tail_500k hand_500k all_500k f_tail_khz]]
+    dict for {name corner} $corners {
+        foreach c_ext [list $c_min $c_max] {
+            set noise [amplifier::tia_noise $targets $sizes $corner $c_ext $folder]
+            set row [list $name [expr {$c_ext * 1e12}]]
+            foreach key {in_100k in_500k own_500k tail_500k hand_500k all_500k} {
+                lappend row [expr {[dict get $noise $key] * 1e15}]
+            }
+            lappend row [expr {[dict get $noise f_tail] / 1e3}]
+            lappend lines [format "  %-8s %-8.3f %-10.2f %-10.2f %-10.2f %-10.2f %-10.2f %-10.2f %.1f" {*}$row]
+        }
+    }
+    lappend lines "# noise in fA/rtHz, f_tail the tail-gate filter's corner"
+    join $lines \n
+}
+
+# C_VG outside A0 and C_F: stray, C_Z, wiring and the smallest C_E, or the
+# largest C_E and the whole bank
+proc sizer::c_ext_bounds {targets} {
+    set c_min [expr {[targets::number $targets amp.c_stray] + [targets::number $targets servo.cz] \
+        + [targets::number $targets amp.c_e_min] + [targets::number $targets amp.c_wiring]}]
+    set c_max [expr {$c_min - [targets::number $targets amp.c_e_min] \
+        + [targets::number $targets amp.c_e_max] + [targets::number $targets amp.c_bank]}]
+    list $c_min $c_max
 }
 
 # OA_1 and OA_2 predictions at the typical and slow corners, and the ripple
@@ -257,7 +288,7 @@ proc sizer::main {argv} {
         pseudo_resistor.cz_w [format %.2f $cz_side] \
         pseudo_resistor.cz_l [format %.2f $cz_side]]
 
-    set amp [amplifier::size $targets]
+    set amp [amplifier::size $targets [spice::corner $corners tt] [file join $run_folder amplifier]]
     set aux [dict merge [aux::size $targets aux1] [aux::size $targets aux2]]
     set bias [bias::size $targets]
     set sizes [dict merge $sizes $amp $aux $bias]
@@ -269,6 +300,7 @@ proc sizer::main {argv} {
         aux_amp.spice         [aux::netlist $aux] \
         bias.spice            [bias::netlist $bias] \
         report.txt            [join [list [report_text $targets $pr $servo_rows] [amplifier_report $targets $amp] \
+                                  [tia_noise_report $targets $sizes $corners [file join $run_folder amplifier]] \
                                   [aux_report $targets $aux] [bias_report $targets $sizes]] \n\n]]
 }
 

@@ -210,8 +210,9 @@ proc spice::values {log names} {
 
 # Runs a bench deck at one corner of the specification with the given
 # netlists, as sign-off would: the kit's models, the corner's temperature
-# and a last .param vdd, which overrides the deck's default.
-proc spice::bench {deck netlists corner folder} {
+# and a last .param vdd, which overrides the deck's default, as do the
+# params given (a dict of name and value).
+proc spice::bench {deck netlists corner folder {params {}}} {
     if {![file isfile $deck]} {
         error "bench deck $deck does not exist"
     }
@@ -231,6 +232,13 @@ proc spice::bench {deck netlists corner folder} {
         }
         lappend text ".include [file normalize $netlist]"
     }
-    lappend text {*}$body ".param vdd=[dict get $corner vdd]" .end
+    lappend text {*}$body ".param vdd=[dict get $corner vdd]"
+    dict for {name value} $params {
+        if {![regexp {^[a-z_][a-z0-9_]*$} $name]} {
+            error "'$name' is not a parameter name"
+        }
+        lappend text ".param $name=$value"
+    }
+    lappend text .end
     run $folder [file rootname [file tail $deck]] [join $text \n]
 }

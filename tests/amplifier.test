@@ -61,6 +61,104 @@ test amplifier-2.4 {input noise at 500 kHz within 15 %} -body {
 } -result 1
 
 #------------------------------------------------------------------------------
+# Noise in the TIA configuration
+#------------------------------------------------------------------------------
+
+source [file join [pwd] bench noise_split.tcl]
+set corners [spice::corners signoff/channel.limits.toml]
+set full    [committed_sizes]
+lassign [sizer::c_ext_bounds $targets] c_min c_max
+
+# bench and prediction at each corner and both ends of C_VG
+set noise_runs {}
+dict for {name corner} $corners {
+    foreach c_ext [list $c_min $c_max] {
+        set run [file join $folder noise_${name}_[format %.2f [expr {$c_ext * 1e12}]]]
+        set log [spice::bench bench/tia_noise.sp {netlist/tia_amp.spice netlist/bias.spice} $corner $run [list cext $c_ext]]
+        lappend noise_runs [list $name $c_ext $run [spice::values $log {in_100k_fa in_500k_fa}] \
+            [amplifier::tia_noise $targets $full $corner $c_ext [file join $folder filter]]]
+    }
+}
+
+proc noise_run {name c_ext} {
+    foreach run $::noise_runs {
+        if {[lindex $run 0] eq $name && [lindex $run 1] == $c_ext} {
+            return $run
+        }
+    }
+    error "no noise run at $name and $c_ext F"
+}
+
+proc noise_misses {frequency} {
+    set misses {}
+    foreach run $::noise_runs {
+        lassign $run name c_ext - simulated predicted
+        set bench [expr {[dict get $simulated in_${frequency}_fa] * 1e-15}]
+        if {![compare::agrees [dict get $predicted in_$frequency] $bench 0.15]} {
+            lappend misses [format "%s %.2f pF: %.1f against %.1f fA" $name [expr {$c_ext * 1e12}] \
+                [expr {[dict get $predicted in_$frequency] * 1e15}] [expr {$bench * 1e15}]]
+        }
+    }
+    return $misses
+}
+
+test amplifier-4.1 {noise at 500 kHz within 15 % at every corner and C_VG} -body {
+    noise_misses 500k
+} -result {}
+
+test amplifier-4.2 {noise at 100 kHz within 15 % at every corner and C_VG} -body {
+    noise_misses 100k
+} -result {}
+
+# The tail part alone, against the devices of the tail path in the split,
+# catches a lost factor of 2 or a missing balance at VREF_F.
+test amplifier-4.3 {tail path within 30 % of its devices in the split at tt} -body {
+    lassign [noise_run tt $c_max] - - run - predicted
+    set power 0.0
+    foreach row [noise_split::devices [noise_split::read_raw [file join $run tia_noise.raw]]] {
+        if {[regexp {^(xamp\.(xt1|xb0|xrf[0-9]+)|xbias\.(xp1|xp2|xn1|xn2|xia0))$} [lindex $row 0]]} {
+            set power [expr {$power + pow([lindex $row end], 2)}]
+        }
+    }
+    compare::agrees [dict get $predicted tail_500k] [expr {sqrt($power)}] 0.3
+} -result 1
+
+test amplifier-4.4 {the bench's default and the row's C_VG are the sizer's bounds} -body {
+    set deck [read_file bench/tia_noise.sp]
+    set config [read_file signoff/channel.toml]
+    list [regexp "cext=[format %.2f [expr {$c_min * 1e12}]]p" $deck] \
+        [regexp [format {cext = \["%.2fp", "%.2fp"\]} [expr {$c_min * 1e12}] [expr {$c_max * 1e12}]] $config]
+} -result {1 1}
+
+test amplifier-4.5 {tail-gate filter corner within 10 % of the cell's AC response} -body {
+    set tt_run [lindex [noise_run tt $c_min] end]
+    set log [spice::bench tests/cases/tail_filter.sp netlist/tia_amp.spice $tt [file join $folder tail_filter]]
+    compare::agrees [dict get $tt_run f_tail] [dict get [spice::values $log f_tail] f_tail] 0.1
+} -result 1
+
+# The case that found the tail path: ideal IBIAS and VREF_F, 300 fF of C_E
+# and +4 nA through the pseudo-resistor, with a noiseless integrator.
+proc ideal_case {netlist run} {
+    spice::values [spice::bench tests/cases/tia_noise_ideal.sp [list $netlist netlist/pseudo_resistor.spice] \
+        $::tt $run] {in_100k_fa in_500k_fa}
+}
+
+test amplifier-4.6 {the failing case meets 80 fA at 500 kHz} -body {
+    expr {[dict get [ideal_case netlist/tia_amp.spice [file join $folder ideal]] in_500k_fa] <= 80}
+} -result 1
+
+test amplifier-4.7 {without the tail-gate filter the case is 184 fA again, led by the diode} -body {
+    set copy [file join $folder unfiltered]
+    file mkdir $copy/netlist
+    file copy -force netlist/tia_amp.spice $copy/netlist
+    exec patch -p1 -d $copy -i [file normalize tests/faults/tail_filter_removed.patch]
+    set run [file join $folder ideal_unfiltered]
+    set values [ideal_case $copy/netlist/tia_amp.spice $run]
+    set top [lindex [noise_split::devices [noise_split::read_raw [file join $run tia_noise.raw]]] 0]
+    list [near [dict get $values in_500k_fa] 184 0.05] [lindex $top 0]
+} -result {1 xamp.xb0}
+
+#------------------------------------------------------------------------------
 # Netlist and bad input
 #------------------------------------------------------------------------------
 
@@ -74,7 +172,7 @@ test amplifier-3.2 {a bench that does not exist is refused} -body {
 
 test amplifier-3.3 {a current that is no multiple of the reference is refused} -body {
     set text [string map {"amp.i_fold     40e-6" "amp.i_fold     45e-6"} [read_file sizer/targets/channel.txt]]
-    amplifier::size [targets::read [write_file [file join $folder odd.txt] $text]]
+    amplifier::size [targets::read [write_file [file join $folder odd.txt] $text]] $tt [file join $folder odd]
 } -returnCodes error -match glob -result {amp.i_fold must be a whole multiple*}
 
 cleanupTests

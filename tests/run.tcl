@@ -13,6 +13,7 @@ namespace eval runner {
     variable passed  0
     variable failed  0
     variable skipped 0
+    variable misses  {}
 }
 
 # totals of each suite
@@ -39,5 +40,11 @@ if {$::runner::passed + $::runner::failed == 0} {
     puts "no test ran"
     incr ::runner::failed
 }
-puts "tests: $::runner::passed passed, $::runner::failed failed"
+if {[llength $::runner::misses] > 0} {
+    puts "listed misses:"
+    foreach miss $::runner::misses {
+        puts "  $miss"
+    }
+}
+puts "tests: $::runner::passed passed, $::runner::failed failed, [llength $::runner::misses] listed misses"
 exit [expr {$::runner::failed > 0}]

@@ -69,6 +69,17 @@ test spice-3.8 {a bench runs at the corner's supply, not the deck's default} -bo
     dict get [spice::values [spice::bench $deck {} $slow [file join $folder supply]] supply] supply
 } -result 1.62
 
+test spice-3.9 {a parameter given to a bench overrides the deck's own} -body {
+    set deck [write_file [file join $folder load.sp] "load bench\n.param vdd=1.8 rload=1k\nvdd vdd 0 {vdd}\nr1 vdd 0 {rload}\n.control\nop\nlet load = -i(vdd)\nprint load\n.endc\n.end\n"]
+    set tt [spice::corner [spice::corners signoff/channel.limits.toml] tt]
+    format %.4g [dict get [spice::values [spice::bench $deck {} $tt [file join $folder load] {rload 2k}] load] load]
+} -result 0.0009
+
+test spice-3.10 {a garbled parameter name is refused} -body {
+    set tt [spice::corner [spice::corners signoff/channel.limits.toml] tt]
+    spice::bench [file join $folder load.sp] {} $tt [file join $folder load] {{r load} 2k}
+} -returnCodes error -match glob -result {*not a parameter name*}
+
 #------------------------------------------------------------------------------
 # Kit parameters
 #------------------------------------------------------------------------------

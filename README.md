@@ -21,7 +21,7 @@ The table lists the cells built so far.
 | cell | netlist | layout | benches |
 |---|---|---|---|
 | pseudo_resistor | netlist/pseudo_resistor.spice | layout/pseudo_resistor.tcl | bench/pseudo_resistor.sp |
-| tia_amp | netlist/tia_amp.spice | not yet | bench/tia_open.sp, bench/tia_cin.sp, bench/tia_swing.sp |
+| tia_amp | netlist/tia_amp.spice | not yet | bench/tia_open.sp, bench/tia_cin.sp, bench/tia_swing.sp, bench/tia_noise.sp |
 | aux_amp_oa1, aux_amp_oa2 | netlist/aux_amp.spice | not yet | bench/aux_open.sp, bench/aux_offset.sp |
 | bias | netlist/bias.spice | not yet | bench/bias_op.sp, bench/bias_startup.sp, bench/supply.sp |
 
