@@ -20,13 +20,17 @@ xo2  o2 o2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 xbias vdd vss vref vref_f ib_a0 ib_oa1 ib_oa2 vga bias
 
 * M_a as in the servo, source and p-well on RS held at VREF, and R1 beside
-* it. The unit and R1 must match bias.ma_w, bias.ma_l and bias.l_r1.
+* it in its segments. The unit and R1 must match bias.ma_w, bias.ma_l,
+* bias.l_r1 and bias.n_r1.
 ers  rs  0  vref 0 1
 vds  ra  rs 0
 vma  ra  ma 0
 vr1  ra  r1 0
 xma  ma  vga rs rs sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=24
-xr1  r1  rs vss sky130_fd_pr__res_xhigh_po w=0.69 l=72.91
+xr1a r1  n1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=18.23
+xr1b n1  n2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=18.23
+xr1c n2  n3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=18.23
+xr1d n3  rs vss sky130_fd_pr__res_xhigh_po w=0.69 l=18.23
 
 .control
 op

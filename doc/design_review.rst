@@ -98,7 +98,8 @@ open-loop bench of A0 (bench/tia_open.sp) at tt and at the slow corner,
 R11 to R13 from the bias cell's benches (bench/bias_op.sp,
 bench/bias_startup.sp) and a lone res_xhigh_po swept over temperature, and
 R14 from a noise case of A0 closed through C_F with the pseudo-resistor
-(tests/cases/tia_noise_ideal.sp).
+(tests/cases/tia_noise_ideal.sp), and R15 from the second review of the
+plan (finding L2 there).
 
 .. list-table::
    :header-rows: 1
@@ -171,9 +172,13 @@ R14 from a noise case of A0 closed through C_F with the pseudo-resistor
      - VGA is driven weakly, about 6 MOhm at DC with a corner near 90 kHz
        and 0.3 pF of its own capacitance, so ripple on RS couples onto it
        through the gate capacitance of M_a.
-     - To be carried by the servo's sizing (delivery step 4), which must
-       add decoupling on VGA or bound the RS ripple at M_a's gate.
-     - The loop and offset_carrier benches (delivery step 6).
+     - The servo's sizing reports the gate capacitance of the N + 1 units
+       on VGA (205 fF of 504 fF at tt) and the share of RS that reaches VGA,
+       0.33 at 100 kHz and 0.41 from 500 kHz up. M_a and M_b share both
+       their gate and their source, so the ratio N holds while VGA moves.
+     - The share against a deck of the units on the bias cell
+       (tests/servo.test); the loop bench with the real bias cell; the
+       offset_carrier bench (delivery step 6).
    * - R14
      - high
      - Noise of the tail current moves the common source of A0's pair.
@@ -194,6 +199,18 @@ R14 from a noise case of A0 closed through C_F with the pseudo-resistor
      - Row tia_noise at every corner and C_VG, with its planted fault
        tests/faults/tail_filter_removed.patch; the failing case and its
        return without the filter (tests/amplifier.test).
+   * - R15
+     - high
+     - The output offset is V_os1 (1 + R1/R(M_a)) − V_os2 R1/R(M_a). With
+       OA offsets of σ = 0.82 and 0.95 mV and R1/R(M_a) ≈ 3 it was about
+       4.3 mV, so the 10 mV offset row held at 2.3 σ.
+     - R(M_a) is set to 0.42 R1 and each OA to σ = 0.55 mV, with OA_1's pair
+       current doubled to 20 µA so that its mirror fits the budget. The
+       sizer predicts σ = 2.27 mV at tt and shows the trade against both in
+       netlist/report.txt. The aux_offset rows are tightened to 0.6 mV.
+     - The sizer's σ and each OA's weight against 30 mismatch samples of
+       the loop at DC (tests/servo.test); rows aux_offset_oa1 and
+       aux_offset_oa2; 30 samples of the loop bench give σ = 2.48 mV.
 
 3. Cases of the second review
 =============================
@@ -209,9 +226,15 @@ of OA_1's feedback, so above 1/(2π R(M_a) C_RA) it carries the ripple
 current and OA_1's output hardly moves. The ripple on RA then stays flat
 near 8.6 mV from 1 MHz to 10 MHz with a 20 MHz OA_1, with no resonance, at
 R(M_a) = R1/4 and R1/2 (netlist/report.txt). C_RA returns to RS, OA_1's
-output, so no stimulus current flows into VREF_F. The servo cell and the
-offset_carrier bench are not built yet, so both cases stay on
-signoff/pending until the rule below is benched.
+output, so no stimulus current flows into VREF_F.
+
+Case 7.2 is closed. The servo cell places C_RA from RA to RS
+(netlist/servo.spice, checked by tests/servo.test), and the loop bench
+(bench/loop.sp) with the real TIA, servo, pseudo-resistor and bias cell
+meets the phase_margin row at every corner on the schematic, 56.7° at the
+cold corner and 55.6° at the least of 90 mismatch samples at tt. Case 7.1
+stays on signoff/pending until the offset_carrier bench runs between the
+band edges.
 
 .. list-table::
    :header-rows: 1

@@ -6,19 +6,19 @@
 
 * reference and sinks
 XB0   IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
-XT    T     IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2
+XT    T     IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=4
 XM7   OUT   IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=6
 
 * input pair and mirror load
-XM1   A     INN   T   VSS sky130_fd_pr__nfet_01v8_lvt w=86.13 l=1 nf=9
-XM2   B     INP   T   VSS sky130_fd_pr__nfet_01v8_lvt w=86.13 l=1 nf=9
-XM3   A     A     VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8.7 l=4
-XM4   B     A     VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8.7 l=4
+XM1   A     INN   T   VSS sky130_fd_pr__nfet_01v8_lvt w=363.71 l=1 nf=37
+XM2   B     INP   T   VSS sky130_fd_pr__nfet_01v8_lvt w=363.71 l=1 nf=37
+XM3   A     A     VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17.4 l=4
+XM4   B     A     VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17.4 l=4
 
 * second stage and compensation
 XM6   OUT   B     VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.15 l=0.5 nf=1
 XRZ   B     C     VSS     sky130_fd_pr__res_high_po w=1.41 l=24.45
-XCC   C     OUT   sky130_fd_pr__cap_mim_m3_1 w=21.46 l=21.46 m=2
+XCC   C     OUT   sky130_fd_pr__cap_mim_m3_1 w=22.05 l=22.05 m=4
 
 .ends aux_amp_oa1
 
@@ -30,15 +30,15 @@ XT    T     IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=8
 XM7   OUT   IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=10
 
 * input pair and mirror load
-XM1   A     INN   T   VSS sky130_fd_pr__nfet_01v8_lvt w=67.27 l=1 nf=7
-XM2   B     INP   T   VSS sky130_fd_pr__nfet_01v8_lvt w=67.27 l=1 nf=7
+XM1   A     INN   T   VSS sky130_fd_pr__nfet_01v8_lvt w=268.65 l=1 nf=27
+XM2   B     INP   T   VSS sky130_fd_pr__nfet_01v8_lvt w=268.65 l=1 nf=27
 XM3   A     A     VDD VDD sky130_fd_pr__pfet_01v8_lvt w=34.7 l=4
 XM4   B     A     VDD VDD sky130_fd_pr__pfet_01v8_lvt w=34.7 l=4
 
 * second stage and compensation
 XM6   OUT   B     VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.91 l=0.5 nf=1
 XRZ   B     C     VSS     sky130_fd_pr__res_high_po w=1.41 l=14.20
-XCC   C     OUT   sky130_fd_pr__cap_mim_m3_1 w=24.61 l=24.61 m=5
+XCC   C     OUT   sky130_fd_pr__cap_mim_m3_1 w=24.54 l=24.54 m=6
 
 .ends aux_amp_oa2
 

@@ -43,8 +43,11 @@ XPL   VL    VL    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=25
 * replica of M_a, all in one p-well on VC
 XPY   VGA   VL    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 XPG   GF    VL    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
-XPX   VX    VL    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=11
-XRX   VX    VC    VSS       sky130_fd_pr__res_xhigh_po w=0.69 l=72.91
+XPX   VX    VL    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=17
+XRX1  VX    RX1   VSS       sky130_fd_pr__res_xhigh_po w=0.69 l=18.23
+XRX2  RX1   RX2   VSS       sky130_fd_pr__res_xhigh_po w=0.69 l=18.23
+XRX3  RX2   RX3   VSS       sky130_fd_pr__res_xhigh_po w=0.69 l=18.23
+XRX4  RX3   VC    VSS       sky130_fd_pr__res_xhigh_po w=0.69 l=18.23
 XMG   GF    GF    VX    VC  sky130_fd_pr__nfet_01v8_lvt w=1 l=2
 XMF   VGA   GF    VD    VC  sky130_fd_pr__nfet_01v8_lvt w=1 l=2
 XMR   VD    VGA   VC    VC  sky130_fd_pr__nfet_01v8_lvt w=1 l=2
@@ -54,8 +57,8 @@ XCG   VSS   VGA   VSS   VSS sky130_fd_pr__nfet_01v8 w=6.32 l=6.32
 XPK   K2    VL    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 XNK2  K2    K2    K1    VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 XNK1  K1    K1    VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4
-XNS2  VC    K2    KS    VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=13
-XNS1  KS    K1    VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=13
+XNS2  VC    K2    KS    VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=19
+XNS1  KS    K1    VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=19
 
 * Power-on pulse. It is timed from the start of the reference, so it
 * covers supply ramps up to about 30 us.

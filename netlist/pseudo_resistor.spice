@@ -9,7 +9,7 @@ XMA VG   VG   VINT VINT sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1
 XMB VINT VINT VG   VG   sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1
 
 * C_Z, top plate on VG
-XCZ VG VINT sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
+XCZ VG VINT sky130_fd_pr__cap_mim_m3_1 w=18.29 l=18.29
 
 .ends pseudo_resistor
 

@@ -95,14 +95,20 @@ proc aux::size {targets variant} {
     set w_mirror [expr {round($i_pair / $id_w_mirror * 10.0) / 10.0}]
     set mirror_term [expr {2.0 * $a_mirror * $a_mirror / ($w_mirror * $l_mirror)}]
 
-    # pair width from the offset target, gm/ID following the width
+    # Pair width from the offset target, gm/ID following the width. A wider
+    # pair sits deeper in weak inversion, which shrinks the mirror's share,
+    # so a width with no room left is doubled before it is given up.
     set width 10.0
     for {set step 0} {$step < 40} {incr step} {
         set gm_id [gmid::at_id_w $lvt $l_pair [expr {$i_pair / $width}] gm_id]
         set ratio [expr {$gm_id_mirror / $gm_id}]
         set room [expr {$offset * $offset - $mirror_term * $ratio * $ratio}]
         if {$room <= 0} {
-            error "the mirror alone exceeds an offset sigma of $offset V; lengthen aux.l_mirror"
+            if {$width > 2000.0} {
+                error "the mirror alone exceeds an offset sigma of $offset V; lengthen aux.l_mirror"
+            }
+            set width [expr {2.0 * $width}]
+            continue
         }
         set width [expr {max(1.0, 2.0 * $a_pair * $a_pair / ($l_pair * $room))}]
     }

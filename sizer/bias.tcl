@@ -300,7 +300,7 @@ proc bias::replica {targets tables sizes vdd temp res i1 body_tc} {
     set i_unit [expr {$i_stack / $m_low}]
     set id_w [expr {$i_unit / $low_w}]
     set vsg [at_current $plvt $low_l $id_w vgs_v]
-    set r_x [res_xhigh_po $w_res $l_r1 $res $temp $body_tc]
+    set r_x [expr {$n_r1 * [res_xhigh_po $w_res $l_r1 $res $temp $body_tc]}]
     set vref [expr {$vdd / 2.0}]
     set vds [expr {$m_x * $r_x * $i_unit * [pull $plvt $low_l $id_w [expr {$vdd - $vref - $vsg}]]}]
 
@@ -391,6 +391,7 @@ proc bias::predict {targets sizes corner {body_tc 0}} {
         r_ma     [dict get $replica r_ma] \
         r1       [dict get $replica r1] \
         ma_ratio [dict get $replica ma_ratio] \
+        vgs_ma   [dict get $replica vgs_ma] \
         t_por    $t_por \
         tau_filt $tau
 }
@@ -400,6 +401,26 @@ proc bias::filter_capacitance {sizes} {
     variable c_inv
     variable c_l
     expr {$c_inv * [dict get $sizes bias.cf_w] * $c_l * [dict get $sizes bias.cf_m]}
+}
+
+# inversion capacitance of the thin oxide per um2
+proc bias::inversion_capacitance {} {
+    variable c_inv
+    return $c_inv
+}
+
+# Small-signal resistance at VGA at 10 Hz, from ngspice on the cell with its
+# outputs into reference diodes
+proc bias::vga_resistance {sizes corner folder} {
+    variable load
+    lassign $load device load_w load_l
+    set card "sky130_fd_pr__$device w=$load_w l=$load_l"
+    set lines [list "VGA output resistance" {*}[spice::model_lines $corner] ".temp [dict get $corner temp]" \
+        [bias::netlist $sizes] "vdd vdd 0 [dict get $corner vdd]" \
+        "xbias vdd 0 vref vref_f ib0 ib1 ib2 vga bias" \
+        "x0 ib0 ib0 0 0 $card" "x1 ib1 ib1 0 0 $card" "x2 ib2 ib2 0 0 $card" \
+        "iac 0 vga dc 0 ac 1" .control op "ac lin 1 10 10" "let r_vga = mag(v(vga))" "print r_vga" .endc .end]
+    dict get [spice::values [spice::run $folder vga [join $lines \n]] r_vga] r_vga
 }
 
 # pMOS unit of the core and outputs
@@ -430,6 +451,7 @@ proc bias::size {targets} {
         set $name [targets::positive $targets bias.$name]
     }
     set r1 [targets::positive $targets servo.r1]
+    set n_r1 [whole [targets::positive $targets servo.r1_segments] "servo.r1_segments must be a whole number"]
     set k_ref [whole $k_ref "bias.k_ref must be a whole number, got $k_ref"]
     set m_out [whole [expr {$i_out / $i_ref}] "bias.i_out must be a whole multiple of bias.i_ref"]
     set tt [dict create name tt process tt vdd $vdd temp 27 res nom cap nom]
@@ -453,7 +475,8 @@ proc bias::size {targets} {
         bias.m_low    $m_low \
         bias.ma_w     [format %g $ma_w] \
         bias.ma_l     [format %g $ma_l] \
-        bias.l_r1     [res_length $w_res $r1] \
+        bias.l_r1     [res_length $w_res [expr {$r1 / $n_r1}]] \
+        bias.n_r1     $n_r1 \
         bias.m_x      2 \
         bias.pr_w     0 \
         bias.pr_l     [format %g $pr_l] \
@@ -546,6 +569,15 @@ proc bias::netlist {sizes} {
     }
     set divider [join $lines \n]
 
+    # R_x in the segments of R1
+    set lines {}
+    for {set i 1} {$i <= $n_r1} {incr i} {
+        set from [expr {$i == 1 ? "VX" : "RX[expr {$i - 1}]"}]
+        set to [expr {$i == $n_r1 ? "VC" : "RX$i"}]
+        lappend lines [format "%-5s %-5s %-5s VSS       %s" XRX$i $from $to "$res l=$l_r1"]
+    }
+    set r_x [join $lines \n]
+
     return [string trimleft [subst {
 *==============================================================================
 * bias.spice   bias cell, written by the sizer
@@ -584,7 +616,7 @@ XPL   VL    VL    VDD   VDD $card(p_low) m=$m_low
 XPY   VGA   VL    VDD   VDD $card(p_low)
 XPG   GF    VL    VDD   VDD $card(p_low)
 XPX   VX    VL    VDD   VDD $card(p_low) m=[expr {$m_x - 1}]
-XRX   VX    VC    VSS       $res l=$l_r1
+$r_x
 XMG   GF    GF    VX    VC  $unit
 XMF   VGA   GF    VD    VC  $unit
 XMR   VD    VGA   VC    VC  $unit

@@ -128,10 +128,21 @@ proc pseudo_resistor::size {targets corners folder} {
             incr index
             set values [spice::values $log [list v_$index hi_$index lo_$index nr_$index]]
             set inversion [expr {[dict get $values hi_$index] / [dict get $values lo_$index]}]
-            lappend rows [list {*}$candidate $name [dict get $values v_$index] $inversion [dict get $values nr_$index]]
+            lappend rows [list {*}$candidate $name [dict get $values v_$index] $inversion [dict get $values nr_$index] \
+                [dict get $values hi_$index]]
         }
     }
-    dict create rows $rows best [choose $rows $limits] i_max $i_max
+    set best [choose $rows $limits]
+
+    # gm/ID of the chosen size at i_max, by corner, for R_pr = 1 / gm
+    set gm_id [dict create]
+    foreach row $rows {
+        lassign $row width length corner - - - hi
+        if {$width == [lindex $best 0] && $length == [lindex $best 1]} {
+            dict set gm_id $corner $hi
+        }
+    }
+    dict create rows $rows best $best i_max $i_max gm_id $gm_id
 }
 
 #------------------------------------------------------------------------------

@@ -28,7 +28,7 @@ proc sizer::sizes_text {sizes} {
     join $lines \n
 }
 
-proc sizer::report_text {targets pr servo_rows} {
+proc sizer::report_text {targets pr} {
     set lines [list \
         "#==============================================================================" \
         "# report.txt   sizer predictions, written by the sizer" \
@@ -43,18 +43,12 @@ proc sizer::report_text {targets pr servo_rows} {
     lappend lines "" "# chosen, worst over corners" \
         [format "pseudo_resistor  w = %s um  l = %s um  |V| = %.4f V  gm/ID ratio = %.3f  noise ratio %.3f to %.3f" \
         $width $length $voltage $inversion $nr_min $nr_max]
-
-    lappend lines "" "# servo at I_DC = [targets::number $targets servo.i_dc] A, n = [targets::number $targets servo.n_slope]" \
-        [format "# %-8s %-8s %-12s %-12s %s" corner temp_c f_cl_hz f_z_hz pm_deg]
-    foreach row $servo_rows {
-        lappend lines [format "  %-8s %-8s %-12.4g %-12.4g %.1f" {*}$row]
-    }
     join $lines \n
 }
 
 # A0 predictions at the typical and slow corners
 proc sizer::amplifier_report {targets sizes} {
-    lassign [c_ext_bounds $targets] c_other_min c_other_max
+    lassign [c_ext_bounds $targets $sizes] c_other_min c_other_max
     set lines [list "# TIA amplifier A0, predictions" \
         [format "# %-22s %-12s %-12s %s" figure tt slow unit]]
     set columns {}
@@ -94,7 +88,7 @@ proc sizer::amplifier_report {targets sizes} {
 # smallest and largest, with the bias cell's current at the corner. The
 # hand part is the res_xhigh_po noise that ngspice leaves out.
 proc sizer::tia_noise_report {targets sizes corners folder} {
-    lassign [c_ext_bounds $targets] c_min c_max
+    lassign [c_ext_bounds $targets $sizes] c_min c_max
     set lines [list "# A0 input current noise in the TIA configuration, predictions" \
         "# c_ext is C_VG outside A0 and C_F; in_* is what ngspice can show, hand_500k" \
         "# the res_xhigh_po noise it leaves out, all_500k both" \
@@ -116,8 +110,9 @@ proc sizer::tia_noise_report {targets sizes corners folder} {
 
 # C_VG outside A0 and C_F: stray, C_Z, wiring and the smallest C_E, or the
 # largest C_E and the whole bank
-proc sizer::c_ext_bounds {targets} {
-    set c_min [expr {[targets::number $targets amp.c_stray] + [targets::number $targets servo.cz] \
+proc sizer::c_ext_bounds {targets sizes} {
+    set c_z [expr {[dict get $sizes servo.cz_m] * [amplifier::mim [dict get $sizes servo.cz_side]]}]
+    set c_min [expr {[targets::number $targets amp.c_stray] + $c_z \
         + [targets::number $targets amp.c_e_min] + [targets::number $targets amp.c_wiring]}]
     set c_max [expr {$c_min - [targets::number $targets amp.c_e_min] \
         + [targets::number $targets amp.c_e_max] + [targets::number $targets amp.c_bank]}]
@@ -221,26 +216,97 @@ proc sizer::bias_report {targets sizes} {
 }
 
 #------------------------------------------------------------------------------
-# Servo figures at each corner temperature
+# Servo
 #------------------------------------------------------------------------------
 
-proc sizer::servo_rows {targets corners} {
-    foreach name {cz c1 n r1 cf i_dc n_slope} {
-        set $name [targets::positive $targets servo.$name]
-    }
-    set f_cl [servo::f_cl $cz $c1 $n $r1 $cf]
-    set pm_min [targets::positive $targets servo.pm_min]
-    set rows {}
+# loop parts at every corner, with the largest C_VG on the TIA
+proc sizer::servo_parts {targets sizes corners gm_id} {
+    set c_max [lindex [c_ext_bounds $targets $sizes] 1]
+    set parts [dict create]
     dict for {name corner} $corners {
-        set temp [dict get $corner temp]
-        set f_z [servo::f_z $i_dc $cz $n_slope $temp]
-        set pm [servo::pm_est $f_cl $f_z]
-        if {$pm < $pm_min} {
-            error "servo phase margin estimate at corner $name is [format %.1f $pm] deg, below the $pm_min deg target"
+        if {![dict exists $gm_id $name]} {
+            error "the pseudo-resistor sweep has no gm/ID at corner $name"
         }
-        lappend rows [list $name $temp $f_cl $f_z $pm]
+        dict set parts $name [servo::corner_parts $targets $sizes $corner [dict get $gm_id $name] $c_max]
     }
-    return $rows
+    return $parts
+}
+
+proc sizer::servo_report {targets sizes corners parts folder} {
+    foreach name {cz_side cz_m c1_side c1_m n} {
+        set $name [dict get $sizes servo.$name]
+    }
+    set i_dc [targets::positive $targets servo.i_dc]
+    set lines [list "# servo loop at I_DC = $i_dc A, C_Z = [format %.1f [expr {$cz_m * [amplifier::mim $cz_side] * 1e15}]] fF, C1 = [format %.3f [expr {$c1_m * [amplifier::mim $c1_side] * 1e12}]] pF, N = $n" \
+        "# f_cl by equation 2 of the reference, f_c and pm with the poles of the TIA," \
+        "# OA_2 and C_RA across M_a, pm_two_pole without them" \
+        [format "# %-8s %-9s %-9s %-7s %-10s %-10s %-10s %-8s %s" corner r1_kohm r_pr_mohm n_slope f_cl_khz f_z_khz f_c_khz pm_deg pm_two_pole]]
+    dict for {name part} $parts {
+        set loop [servo::corner_loop $part $n $cz_side $cz_m $c1_side $c1_m]
+        set temp [dict get [dict get $corners $name] temp]
+        set f_cl [servo::f_cl [dict get $loop c_z] [dict get $loop c1] $n [dict get $loop r1] [dict get $loop c_f]]
+        set f_z [servo::f_z $i_dc [dict get $loop c_z] [dict get $part n_slope] $temp]
+        lassign [servo::margin $loop] f_c pm
+        lappend lines [format "  %-8s %-9.1f %-9.2f %-7.3f %-10.2f %-10.2f %-10.2f %-8.1f %.1f" $name \
+            [expr {[dict get $loop r1] / 1e3}] [expr {[dict get $part r_pr] / 1e6}] [dict get $part n_slope] \
+            [expr {$f_cl / 1e3}] [expr {$f_z / 1e3}] [expr {$f_c / 1e3}] $pm [servo::pm_est $f_cl $f_z]]
+    }
+
+    # offset budget at tt, and its trade against the OA offsets and R(M_a)
+    set tt [dict get $corners tt]
+    set ratio [expr {1.0 / [dict get [bias::predict $targets $sizes $tt] ma_ratio]}]
+    set sigma1 [dict get [aux::predict $targets $sizes aux1 tt_27 nom nom] offset]
+    set sigma2 [dict get [aux::predict $targets $sizes aux2 tt_27 nom nom] offset]
+    set sigma [servo::offset_sigma $sigma1 $sigma2 $ratio]
+    if {$sigma > [targets::positive $targets servo.offset]} {
+        error "the output offset sigma at tt is [format %.2f [expr {$sigma * 1e3}]] mV, above the servo.offset target"
+    }
+    lappend lines "" "# output offset at tt: V_os1 (1 + R1/R(M_a)) - V_os2 R1/R(M_a)" \
+        "# OA_1 and OA_2 both take VREF_F, so the difference between VREF and VREF_F" \
+        "# never enters the offset multiplied by R1/R(M_a), and OA_2 never sees the" \
+        "# divider's thermal noise" \
+        [format "  sigma_oa1_mv %.3f  sigma_oa2_mv %.3f  r1_over_r_ma %.3f  sigma_out_mv %.3f" \
+            [expr {$sigma1 * 1e3}] [expr {$sigma2 * 1e3}] $ratio [expr {$sigma * 1e3}]] \
+        "" "# sigma_out in mV against R(M_a)/R1 and the sigma of each OA" \
+        [format "# %-12s %-8s %-8s %-8s %s" r_ma_over_r1 oa_1.0mv oa_0.75mv oa_0.55mv oa_0.45mv]
+    foreach share {0.25 0.333 0.42 0.5} {
+        set row [list $share]
+        foreach each {1.0e-3 0.75e-3 0.55e-3 0.45e-3} {
+            lappend row [expr {[servo::offset_sigma $each $each [expr {1.0 / $share}]] * 1e3}]
+        }
+        lappend lines [format "  %-12s %-8.2f %-8.2f %-8.2f %.2f" {*}$row]
+    }
+
+    # VGA: the gates of N + 1 units and the bias cell's own capacitor, held
+    # by the replica's output resistance. RS moves with the stimulus, and the
+    # share that reaches VGA through the units' gates is shown at the band
+    # edges. M_a and M_b share both nodes, so their ratio stays N.
+    set vgs [dict get [bias::predict $targets $sizes $tt] vgs_ma]
+    set lvt [gmid::load [file join $::sizer_root gmid tables nfet_01v8_lvt.tt_27.txt]]
+    set c_units [expr {($n + 1) * [dict get $sizes bias.ma_w] * [gmid::at_vgs $lvt [dict get $sizes bias.ma_l] $vgs cgg_w]}]
+    set c_vga [expr {$c_units + [bias::inversion_capacitance] * pow([dict get $sizes bias.cg_side], 2)}]
+    set r_vga [bias::vga_resistance $sizes $tt [file join $folder vga]]
+    lappend lines "" "# VGA at tt: N + 1 unit gates [format %.0f [expr {$c_units * 1e15}]] fF of [format %.0f [expr {$c_vga * 1e15}]] fF in all, driven through [format %.2f [expr {$r_vga / 1e6}]] MOhm" \
+        [format "# %-10s %s" f_hz vga_over_rs]
+    foreach f {1e5 5e5 1e7} {
+        set x [expr {2.0 * acos(-1) * $f * $r_vga * $c_vga}]
+        lappend lines [format "  %-10.3g %.3f" $f [expr {$c_units / $c_vga * $x / hypot(1.0, $x)}]]
+    }
+
+    # noise that the servo puts on VG at 500 kHz
+    lappend lines "" "# servo noise on VG at 500 kHz in fA/rtHz; r1_hand is the res_xhigh_po" \
+        "# noise that ngspice leaves out" \
+        [format "# %-8s %-8s %-8s %-8s %s" corner oa2 m_b r1_hand total]
+    dict for {name part} $parts {
+        set corner [dict get $corners $name]
+        set table_corner [dict get $corner process]_[format %g [dict get $corner temp]]
+        set loop [servo::corner_loop $part $n $cz_side $cz_m $c1_side $c1_m]
+        set en [dict get [aux::predict $targets $sizes aux2 $table_corner [dict get $corner res] [dict get $corner cap]] en_500k]
+        set noise [servo::noise $loop $en [expr {$n * [dict get $part r_ma]}] [dict get $corner temp] 5e5]
+        lappend lines [format "  %-8s %-8.2f %-8.2f %-8.2f %.2f" $name [expr {[dict get $noise oa2] * 1e15}] \
+            [expr {[dict get $noise mb] * 1e15}] [expr {[dict get $noise hand] * 1e15}] [expr {[dict get $noise total] * 1e15}]]
+    }
+    join $lines \n
 }
 
 #------------------------------------------------------------------------------
@@ -275,23 +341,31 @@ proc sizer::main {argv} {
 
     set targets [targets::read $target_file]
     set corners [spice::corners $limits_file]
-    set servo_rows [servo_rows $targets $corners]
 
     set pr [pseudo_resistor::size $targets $corners [file join $run_folder pseudo_resistor]]
     lassign [dict get $pr best] width length
-    set cz_side [kit::mim_side [targets::positive $targets servo.cz]]
-
     set sizes [dict create \
         pseudo_resistor.w    [format %.3g $width] \
         pseudo_resistor.l    [format %.3g $length] \
-        pseudo_resistor.nf   1 \
-        pseudo_resistor.cz_w [format %.2f $cz_side] \
-        pseudo_resistor.cz_l [format %.2f $cz_side]]
+        pseudo_resistor.nf   1]
 
     set amp [amplifier::size $targets [spice::corner $corners tt] [file join $run_folder amplifier]]
     set aux [dict merge [aux::size $targets aux1] [aux::size $targets aux2]]
     set bias [bias::size $targets]
-    set sizes [dict merge $sizes $amp $aux $bias]
+    lassign [kit::mim_units [targets::positive $targets servo.c_ra]] cra_side cra_m
+    set sizes [dict merge $sizes $amp $aux $bias [dict create servo.cra_side $cra_side servo.cra_m $cra_m \
+        servo.cz_side 0 servo.cz_m 1]]
+
+    # servo, with C_Z drawn as one square in the pseudo-resistor cell
+    set parts [servo_parts $targets $sizes $corners [dict get $pr gm_id]]
+    set sizes [dict merge $sizes [servo::size $targets $parts]]
+    if {[dict get $sizes servo.cz_m] != 1} {
+        error "C_Z needs [dict get $sizes servo.cz_m] MIM units, and the pseudo-resistor cell draws one"
+    }
+    set cz_side [dict get $sizes servo.cz_side]
+    dict set sizes pseudo_resistor.cz_w $cz_side
+    dict set sizes pseudo_resistor.cz_l $cz_side
+    set parts [servo_parts $targets $sizes $corners [dict get $pr gm_id]]
 
     write_all $output [dict create \
         sizes.tcl             [sizes_text $sizes] \
@@ -299,7 +373,9 @@ proc sizer::main {argv} {
         tia_amp.spice         [amplifier::netlist $amp] \
         aux_amp.spice         [aux::netlist $aux] \
         bias.spice            [bias::netlist $bias] \
-        report.txt            [join [list [report_text $targets $pr $servo_rows] [amplifier_report $targets $amp] \
+        servo.spice           [servo::netlist $sizes] \
+        report.txt            [join [list [report_text $targets $pr] [servo_report $targets $sizes $corners $parts [file join $run_folder servo]] \
+                                  [amplifier_report $targets $sizes] \
                                   [tia_noise_report $targets $sizes $corners [file join $run_folder amplifier]] \
                                   [aux_report $targets $aux] [bias_report $targets $sizes]] \n\n]]
 }

@@ -211,8 +211,9 @@ proc spice::values {log names} {
 # Runs a bench deck at one corner of the specification with the given
 # netlists, as sign-off would: the kit's models, the corner's temperature
 # and a last .param vdd, which overrides the deck's default, as do the
-# params given (a dict of name and value).
-proc spice::bench {deck netlists corner folder {params {}}} {
+# params given (a dict of name and value). A seed of 1 or more draws one
+# mismatch sample.
+proc spice::bench {deck netlists corner folder {params {}} {seed 0}} {
     if {![file isfile $deck]} {
         error "bench deck $deck does not exist"
     }
@@ -225,7 +226,14 @@ proc spice::bench {deck netlists corner folder {params {}}} {
             lappend body $line
         }
     }
-    set text [list "[lindex $lines 0] at [dict get $corner name]" {*}[model_lines $corner] ".temp [dict get $corner temp]"]
+    if {![string is integer -strict $seed] || $seed < 0} {
+        error "seed '$seed' is not a whole number of zero or more"
+    }
+    set text [list "[lindex $lines 0] at [dict get $corner name]" {*}[model_lines $corner [expr {$seed > 0}]] \
+        ".temp [dict get $corner temp]"]
+    if {$seed > 0} {
+        lappend text ".option seed=$seed"
+    }
     foreach netlist $netlists {
         if {![file isfile $netlist]} {
             error "netlist $netlist does not exist"

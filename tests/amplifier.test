@@ -67,7 +67,7 @@ test amplifier-2.4 {input noise at 500 kHz within 15 %} -body {
 source [file join [pwd] bench noise_split.tcl]
 set corners [spice::corners signoff/channel.limits.toml]
 set full    [committed_sizes]
-lassign [sizer::c_ext_bounds $targets] c_min c_max
+lassign [sizer::c_ext_bounds $targets $full] c_min c_max
 
 # bench and prediction at each corner and both ends of C_VG
 set noise_runs {}

@@ -61,8 +61,8 @@ test bias-1.4 {M_a and R1 of the operating-point bench match the sizes} -body {
     set bench [read_file bench/bias_op.sp]
     set n [format %g [targets::positive $targets servo.n]]
     list [regexp -line "^xma .* w=[dict get $sizes bias.ma_w] l=[dict get $sizes bias.ma_l] m=$n\$" $bench] \
-         [regexp -line "^xr1 .* w=[dict get $sizes bias.w_res] l=[dict get $sizes bias.l_r1]\$" $bench]
-} -result {1 1}
+         [llength [regexp -all -line -inline "^xr1\[a-z\] .* w=[dict get $sizes bias.w_res] l=[dict get $sizes bias.l_r1]\$" $bench]]
+} -result [list 1 [dict get [committed_sizes] bias.n_r1]]
 
 #------------------------------------------------------------------------------
 # Against ngspice at tt

@@ -75,10 +75,10 @@ test sizer-3.1 {the committed netlist, sizes and report equal a rebuild} -body {
     set out [file join $folder rebuild]
     file mkdir $out
     exec tclsh sizer/size.tcl sizer/targets/channel.txt signoff/channel.limits.toml $out [file join $folder run]
-    lmap name {sizes.tcl pseudo_resistor.spice tia_amp.spice aux_amp.spice bias.spice report.txt} {
+    lmap name {sizes.tcl pseudo_resistor.spice tia_amp.spice aux_amp.spice bias.spice servo.spice report.txt} {
         expr {[read_file [file join $out $name]] eq [read_file [file join netlist $name]] ? "same" : "$name differs"}
     }
-} -result {same same same same same same}
+} -result {same same same same same same same}
 
 test sizer-3.2 {a missing target file fails and writes nothing} -body {
     set out [file join $folder missing]
@@ -90,10 +90,10 @@ test sizer-3.2 {a missing target file fails and writes nothing} -body {
 test sizer-3.3 {a garbled target fails and writes nothing} -body {
     set out [file join $folder garbled]
     file mkdir $out
-    set text [string map {"servo.c1       3.6e-12" "servo.c1       3.6p"} [read_file sizer/targets/channel.txt]]
+    set text [string map {"servo.f_cl        40e3" "servo.f_cl        40k"} [read_file sizer/targets/channel.txt]]
     set targets [write_file [file join $folder garbled.txt] $text]
     set status [catch {exec tclsh sizer/size.tcl $targets signoff/channel.limits.toml $out [file join $folder run3]} message]
-    list $status [string match "*servo.c1*not a number*" $message] [glob -nocomplain -directory $out *]
+    list $status [string match "*servo.f_cl*not a number*" $message] [glob -nocomplain -directory $out *]
 } -result {1 1 {}}
 
 test sizer-3.4 {a missing target fails and names it} -body {

@@ -8,8 +8,8 @@ set folder [scratch targets]
 
 test targets-1.1 {the channel targets read, with numbers as numbers} -body {
     set targets [targets::read sizer/targets/channel.txt]
-    format "%g %g" [targets::number $targets servo.cz] [targets::number $targets pr.i_max]
-} -result {6e-13 4e-09}
+    format "%g %g" [targets::number $targets servo.cz_min] [targets::number $targets pr.i_max]
+} -result {4e-13 4e-09}
 
 test targets-1.2 {a missing file is refused} -body {
     targets::read [file join $folder none.txt]
