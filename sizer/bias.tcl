@@ -155,6 +155,12 @@ proc bias::lookup {curve axis name x} {
             set high $middle
         }
     }
+    foreach index [list $low $high] {
+        if {[lindex $ys $index] eq $gmid::marker} {
+            error "$name by $axis: no value at $x in [dict get $curve file] at L = [dict get $curve length] um,\
+                because a bracketing row is marked $gmid::marker"
+        }
+    }
     set x0 [lindex $xs $low]
     set y0 [lindex $ys $low]
     expr {$y0 + ([lindex $ys $high] - $y0) * ($x - $x0) / ([lindex $xs $high] - $x0)}

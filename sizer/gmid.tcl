@@ -4,6 +4,10 @@
 
 namespace eval gmid {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+    # noise value the sweep could not resolve, allowed in noise columns only
+    variable marker        unresolved
+    variable noise_columns {gamma vfl_*}
 }
 
 #------------------------------------------------------------------------------
@@ -14,6 +18,7 @@ namespace eval gmid {
 # in file order.
 proc gmid::load {path} {
     variable number
+    variable marker
     if {![file isfile $path]} {
         error "gm/ID table $path does not exist"
     }
@@ -41,7 +46,7 @@ proc gmid::load {path} {
             error "$path:$line_number: [llength $line] fields where [llength $columns] columns are named"
         }
         foreach field $line name $columns {
-            if {![regexp $number $field]} {
+            if {![regexp $number $field] && !($field eq $marker && [noise_column $name])} {
                 error "$path:$line_number: $name is '$field', not a number"
             }
         }
@@ -51,6 +56,16 @@ proc gmid::load {path} {
         error "gm/ID table $path holds no rows"
     }
     dict create file $path columns $columns lengths $lengths
+}
+
+proc gmid::noise_column {name} {
+    variable noise_columns
+    foreach pattern $noise_columns {
+        if {[string match $pattern $name]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 proc gmid::column {table name} {
@@ -74,11 +89,16 @@ proc gmid::rows {table length} {
 #------------------------------------------------------------------------------
 
 # Linear interpolation over xs, which may rise or fall but must be strictly
-# monotonic. A value outside the range of xs is an error.
+# monotonic. A value outside the range of xs is an error, and so is a
+# bracketing row whose y holds the marker.
 proc gmid::interpolate {xs ys x what} {
+    variable marker
     set count [llength $xs]
     if {$count < 2} {
         error "$what needs two rows or more"
+    }
+    if {$marker in $xs} {
+        error "$what: the abscissa holds '$marker'"
     }
     set rising [expr {[lindex $xs end] > [lindex $xs 0]}]
     for {set i 1} {$i < $count} {incr i} {
@@ -98,6 +118,17 @@ proc gmid::interpolate {xs ys x what} {
         if {($x - $x0) * ($x - $x1) <= 0} {
             set y0 [lindex $ys $i-1]
             set y1 [lindex $ys $i]
+            if {$x == $x0 && $y0 ne $marker} {
+                return $y0
+            }
+            if {$x == $x1 && $y1 ne $marker} {
+                return $y1
+            }
+            foreach xk [list $x0 $x1] yk [list $y0 $y1] {
+                if {$yk eq $marker} {
+                    error "$what: no value at $x, because the row at $xk is marked $marker"
+                }
+            }
             return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
         }
     }
@@ -152,4 +183,59 @@ proc gmid::at_gm_id {table length gm_id name} {
 
 proc gmid::at_id_w {table length id_w name} {
     by $table $length id_w $id_w $name
+}
+
+#------------------------------------------------------------------------------
+# V_DS axis
+#------------------------------------------------------------------------------
+
+# V_DS values N in mV of the id_w_vdsN and gm_gds_vdsN pairs, rising
+proc gmid::vds_axis {table} {
+    set file [dict get $table file]
+    set columns [dict get $table columns]
+    set axis {}
+    foreach name $columns {
+        if {[regexp {^gm_gds_vds([0-9]+)$} $name -> millivolts]} {
+            if {"id_w_vds$millivolts" ni $columns} {
+                error "gm/ID table $file has $name but no id_w_vds$millivolts"
+            }
+            lappend axis $millivolts
+        } elseif {[regexp {^id_w_vds([0-9]+)$} $name -> millivolts] && "gm_gds_vds$millivolts" ni $columns} {
+            error "gm/ID table $file has $name but no gm_gds_vds$millivolts"
+        }
+    }
+    if {[llength $axis] < 2} {
+        error "gm/ID table $file has no V_DS axis of two gm_gds_vdsN columns or more"
+    }
+    lsort -integer $axis
+}
+
+# gm/gds at a current density and V_DS: by I_D/W in the two V_DS columns
+# that bracket vds, then linear in V_DS
+proc gmid::gm_gds_at {table length id_w vds} {
+    set axis [vds_axis $table]
+    if {![string is double -strict $vds]} {
+        error "V_DS '$vds' is not a number"
+    }
+    set millivolts [expr {round($vds * 1e6) / 1e3}]
+    if {$millivolts < [lindex $axis 0] || $millivolts > [lindex $axis end]} {
+        error "gm/ID table [dict get $table file]: V_DS = $vds V lies outside its axis\
+            ([expr {[lindex $axis 0] / 1e3}] to [expr {[lindex $axis end] / 1e3}] V)"
+    }
+    for {set i 1} {$i < [llength $axis]} {incr i} {
+        set low [lindex $axis $i-1]
+        set high [lindex $axis $i]
+        if {$millivolts <= $high} {
+            break
+        }
+    }
+    if {$millivolts == $low} {
+        return [by $table $length id_w_vds$low $id_w gm_gds_vds$low]
+    }
+    if {$millivolts == $high} {
+        return [by $table $length id_w_vds$high $id_w gm_gds_vds$high]
+    }
+    set y0 [by $table $length id_w_vds$low $id_w gm_gds_vds$low]
+    set y1 [by $table $length id_w_vds$high $id_w gm_gds_vds$high]
+    expr {$y0 + ($y1 - $y0) * ($millivolts - $low) / double($high - $low)}
 }

@@ -8,6 +8,10 @@ source [file join [pwd] sizer gmid.tcl]
 set folder [scratch gmid]
 set small [gmid::load tests/cases/gmid_small.txt]
 set case [read_file tests/cases/gmid_small.txt]
+set vds [gmid::load tests/cases/gmid_vds.txt]
+set vds_case [read_file tests/cases/gmid_vds.txt]
+set marked [gmid::load tests/cases/gmid_marked.txt]
+set marked_case [read_file tests/cases/gmid_marked.txt]
 
 #------------------------------------------------------------------------------
 # Values
@@ -128,5 +132,84 @@ test gmid-3.1 {a fresh ngspice point agrees with the committed table within 1 %}
          [near $gm_id [gmid::at_vgs $table 0.5 0.6 gm_id] 0.01] \
          [near $cgg_w [gmid::at_vgs $table 0.5 0.6 cgg_w] 0.01]
 } -result {1 1 1}
+
+#------------------------------------------------------------------------------
+# V_DS axis
+#------------------------------------------------------------------------------
+
+# at V_DS = 0.2 V, halfway from 2 to 18 x 0.1 uA/um: 9
+# at V_DS = 0.9 V, a quarter from 5 to 25 x 0.1 uA/um: 29
+# at V_DS = 0.375 V, a quarter from 0.2 to 0.9 V: 9 + 0.25 x 20
+test gmid-4.1 {gm/gds between two rows and two V_DS columns} -body {
+    gmid::gm_gds_at $vds 0.5 1e-6 0.375
+} -result 14.0
+
+test gmid-4.2 {gm/gds on the ends of the axis} -body {
+    list [gmid::gm_gds_at $vds 0.5 1e-6 0.2] [gmid::gm_gds_at $vds 0.5 1e-6 0.9]
+} -result {9.0 29.0}
+
+test gmid-4.3 {the axis is read from the column names} -body {
+    gmid::vds_axis $vds
+} -result {100 200 900}
+
+test gmid-4.4 {a V_DS just past the top of the axis is refused} -body {
+    gmid::gm_gds_at $vds 0.5 1e-6 0.91
+} -returnCodes error -match glob -result {*V_DS = 0.91 V lies outside its axis (0.1 to 0.9 V)*}
+
+test gmid-4.5 {a V_DS just under the axis is refused} -body {
+    gmid::gm_gds_at $vds 0.5 1e-6 0.09
+} -returnCodes error -match glob -result {*V_DS = 0.09 V lies outside its axis*}
+
+test gmid-4.6 {a current the bracketing column does not reach is refused} -body {
+    gmid::gm_gds_at $vds 0.5 1.5e-7 0.375
+} -returnCodes error -match glob -result {*gm_gds_vds200 by id_w_vds200*1.5e-7 lies outside the table*}
+
+test gmid-4.7 {a gm_gds column without its id_w column is refused} -body {
+    set path [write_file [file join $folder no_id.txt] [string map {id_w_vds900 id_x_vds900} $vds_case]]
+    gmid::gm_gds_at [gmid::load $path] 0.5 1e-6 0.375
+} -returnCodes error -match glob -result {*has gm_gds_vds900 but no id_w_vds900*}
+
+test gmid-4.8 {an id_w column without its gm_gds column is refused} -body {
+    set path [write_file [file join $folder no_gds.txt] [string map {gm_gds_vds200 gm_gdx_vds200} $vds_case]]
+    gmid::gm_gds_at [gmid::load $path] 0.5 1e-6 0.375
+} -returnCodes error -match glob -result {*has id_w_vds200 but no gm_gds_vds200*}
+
+test gmid-4.9 {a table without a V_DS axis is refused} -body {
+    gmid::gm_gds_at $small 0.5 1e-6 0.375
+} -returnCodes error -match glob -result {*has no V_DS axis*}
+
+test gmid-4.10 {a V_DS that is not a number is refused} -body {
+    gmid::gm_gds_at $vds 0.5 1e-6 0.4x
+} -returnCodes error -match glob -result {*V_DS '0.4x' is not a number*}
+
+#------------------------------------------------------------------------------
+# Unresolved noise
+#------------------------------------------------------------------------------
+
+test gmid-5.1 {interpolation through a marked row is refused, naming table, length and column} -body {
+    gmid::at_id_w $marked 1 1e-6 vfl_500k
+} -returnCodes error -match glob -result {vfl_500k by id_w at L = 1 um in tests/cases/gmid_marked.txt: no value at 1e-6, because the row at 1.0e-7 is marked unresolved}
+
+test gmid-5.2 {by V_GS, a marked row is refused as well} -body {
+    gmid::at_vgs $marked 1 0.5 vfl_500k
+} -returnCodes error -match glob -result {vfl_500k by V_GS at L = 1 um*row at 0.4 is marked unresolved}
+
+# 4 + 2 x (6 - 2) / (10 - 2) nV um/rtHz
+test gmid-5.3 {next to a marked row the column still interpolates} -body {
+    list [format %.4g [gmid::at_id_w $marked 1 6e-6 vfl_500k]] [gmid::at_id_w $marked 1 2e-6 vfl_500k]
+} -result {5e-09 4.0e-9}
+
+# 1.2 + 0.4 x (10 - 1) / (20 - 1)
+test gmid-5.4 {other columns of the marked rows interpolate as before} -body {
+    list [format %.6g [gmid::at_id_w $marked 1 1e-6 gamma]] [format %.4g [gmid::at_gm_id $marked 1 20 id_w]]
+} -result {1.38947 1.05e-06}
+
+test gmid-5.5 {the marker outside a noise column is refused} -body {
+    gmid::load [write_file [file join $folder marked_id.txt] [string map {"1 0.6 2.0e-6" "1 0.6 unresolved"} $marked_case]]
+} -returnCodes error -match glob -result {*marked_id.txt:8: id_w is 'unresolved', not a number*}
+
+test gmid-5.6 {the bias cell's reader refuses a marked row too} -body {
+    bias::at_current $marked 1 1e-6 vfl_500k
+} -returnCodes error -match glob -result {vfl_500k by ln_id: no value at * in tests/cases/gmid_marked.txt at L = 1 um, because a bracketing row is marked unresolved}
 
 cleanupTests
