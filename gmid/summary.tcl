@@ -24,7 +24,8 @@ set lines [list \
     "#==============================================================================" \
     "# At I_D/W = 10 uA/um: V_GS, gm/ID, and the 1/f input noise at 500 kHz" \
     "# of a 250 um2 gate in nV/rtHz. A dash marks a device that does not reach" \
-    "# that current within 1.8 V." \
+    "# that current within 1.8 V, and $gmid::marker a 1/f part that the table" \
+    "# does not resolve there." \
     [format "%-14s %-6s %-6s %-7s %-7s %s" device corner l_um vgs_v gm_id vfl_500k]]
 
 if {[catch {
@@ -44,7 +45,14 @@ if {[catch {
                 continue
             }
             set gm_id [gmid::at_id_w $table $length $id_w gm_id]
-            set noise [expr {[gmid::at_id_w $table $length $id_w vfl_500k] / sqrt($area) * 1e9}]
+            if {[catch {gmid::at_id_w $table $length $id_w vfl_500k} noise]} {
+                if {![string match "*marked $gmid::marker*" $noise]} {
+                    error $noise
+                }
+                lappend lines [format "%-14s %-6s %-6s %-7.3f %-7.2f %s" $device $corner $length $vgs $gm_id $gmid::marker]
+                continue
+            }
+            set noise [expr {$noise / sqrt($area) * 1e9}]
             lappend lines [format "%-14s %-6s %-6s %-7.3f %-7.2f %.3f" $device $corner $length $vgs $gm_id $noise]
         }
     }

@@ -21,7 +21,6 @@ namespace eval sweep {
     variable step    0.02
     variable vgs_max 1.8
     variable f_ac    1e6
-    variable f_white 1e9
     variable k       1.380649e-23
     variable pi      [expr {acos(-1)}]
     variable columns {
@@ -42,6 +41,30 @@ namespace eval sweep {
         gm_gds_lo   -
     }
     variable vds_low 0.2
+
+    # V_DS axis of the id_w_vdsN and gm_gds_vdsN columns, N in mV
+    variable vds_axis {0.1 0.2 0.45 0.9 1.35}
+
+    # The white floor is the least drain-current noise at 1 MHz to 10 GHz,
+    # one point a decade. In strong inversion the 1/f part reaches 1 GHz
+    # and more, while at low currents the thermal noise of the gate and body
+    # resistances, coupled through the device capacitances, lifts the
+    # spectrum well below 1 GHz, so no narrower span holds the floor at
+    # every point. f_T is no bound, because the models carry no induced gate
+    # noise and the channel noise reaches the drain unchanged up to 10 GHz.
+    variable f_floor {1e6 1e10}
+
+    # The floor is resolved where a decade neighbour of the least point
+    # lies within 5 % of it in power, and a 1/f part where it is at least
+    # 0.1 % of the floor. Where the floor is not resolved, the least point
+    # bounds it from above, and a 1/f part is kept only where that bound is
+    # at most 5 % of it. Anything else is written as the marker. Parts kept
+    # this way agree within 9 % with the flicker noise that ngspice reports
+    # for the model's own 1/f generator.
+    variable flat     0.05
+    variable resolved 0.001
+    variable bound    0.05
+    variable marker   unresolved
 }
 
 #------------------------------------------------------------------------------
@@ -74,20 +97,21 @@ proc sweep::corners {path} {
 # Deck
 #------------------------------------------------------------------------------
 
-# Five copies of the device, each with its own sources: a for the operating
+# Copies of the device, each with its own sources: a for the operating
 # point and C_gg, b for C_gd and C_db, c for C_gb, n for the drain current
-# noise through a 1 Ohm transresistance, e for the channel conductance and
-# f for the output conductance at a low V_DS.
+# noise through a 1 Ohm transresistance, e for the channel conductance, f
+# for the output conductance at a low V_DS and v0 to v4 for the V_DS axis.
 proc sweep::deck {device corner} {
     variable lengths
     variable width
     variable vds
     variable vds_lin
     variable vds_low
+    variable vds_axis
     variable step
     variable vgs_max
     variable f_ac
-    variable f_white
+    variable f_floor
     variable pi
     set model sky130_fd_pr__$device
     set sign [expr {[string match p* $device] ? -1 : 1}]
@@ -101,8 +125,14 @@ proc sweep::deck {device corner} {
     lappend lines ".temp [dict get $corner temp]" ".param len=[lindex $device_lengths 0]"
 
     # sources and devices
-    foreach copy {a b c n e f} {
-        set drain [dict get [dict create a $vds b $vds c $vds n $vds e $vds_lin f $vds_low] $copy]
+    set drains [dict create a $vds b $vds c $vds n $vds e $vds_lin f $vds_low]
+    foreach value $vds_axis slot [range [llength $vds_axis]] {
+        dict set drains v$slot $value
+    }
+    set copies [dict keys $drains]
+    set measured [lsearch -all -inline -not -exact $copies n]
+    foreach copy $copies {
+        set drain [dict get $drains $copy]
         set ac_gate  [expr {$copy in {a n} ? " ac 1" : ""}]
         set ac_drain [expr {$copy eq "b" ? " ac 1" : ""}]
         set ac_bulk  [expr {$copy eq "c" ? " ac 1" : ""}]
@@ -111,7 +141,7 @@ proc sweep::deck {device corner} {
             "vb$copy b$copy 0 dc 0$ac_bulk"
     }
     lappend lines "vmeas sn dn 0" "hout out 0 vmeas 1"
-    foreach copy {a b c e f} {
+    foreach copy $measured {
         lappend lines "x$copy s$copy g$copy 0 b$copy $model $geometry"
     }
     lappend lines "xn dn gn 0 bn $model $geometry"
@@ -124,26 +154,100 @@ proc sweep::deck {device corner} {
             set vgs [format %.3f [expr {$index * $step}]]
             set gate [expr {$sign * $vgs}]
             lappend lines "echo pt $l $vgs" "destroy all"
-            foreach copy {a b c n e f} {
+            foreach copy $copies {
                 lappend lines "alter vg$copy dc = $gate"
             }
             lappend lines op \
                 "let id = abs(@m.xa.m$model\[id\])" "let gm = @m.xa.m$model\[gm\]" \
                 "let gds = @m.xa.m$model\[gds\]" "let ie = abs(@m.xe.m$model\[id\])" \
                 "let gmf = @m.xf.m$model\[gm\]" "let gdsf = @m.xf.m$model\[gds\]" \
-                "print id gm gds ie gmf gdsf" \
+                "print id gm gds ie gmf gdsf"
+            foreach slot [range [llength $vds_axis]] {
+                lappend lines "let idv$slot = abs(@m.xv$slot.m$model\[id\])" \
+                    "let gmv$slot = @m.xv$slot.m$model\[gm\]" "let gdsv$slot = @m.xv$slot.m$model\[gds\]" \
+                    "print idv$slot gmv$slot gdsv$slot"
+            }
+            lappend lines \
                 "ac lin 1 $f_ac $f_ac" \
                 "let cgg = abs(imag(i(vga))) / $omega" "let cgd = abs(imag(i(vgb))) / $omega" \
                 "let cdb = abs(imag(i(vbb))) / $omega" "let cgb = abs(imag(i(vgc))) / $omega" \
                 "print cgg cgd cdb cgb" \
                 "destroy all" "noise v(out) vgn lin 2 100k 500k" "setplot noise1" \
                 "let s100 = onoise_spectrum\[0\]" "let s500 = onoise_spectrum\[1\]" "print s100 s500" \
-                "destroy all" "noise v(out) vgn lin 1 $f_white $f_white" "setplot noise1" \
-                "let sw = onoise_spectrum" "print sw"
+                "destroy all" "noise v(out) vgn dec 1 [join $f_floor { }]" "setplot noise1" \
+                "let sw = onoise_spectrum" "let nw = length(sw)" "print nw"
+            foreach slot [range [floor_points]] {
+                lappend lines "let sw$slot = sw\[$slot\]" "print sw$slot"
+            }
         }
     }
     lappend lines .endc .end
     join $lines \n
+}
+
+proc sweep::range {count} {
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend values $index
+    }
+    return $values
+}
+
+# one point a decade over the floor span
+proc sweep::floor_points {} {
+    variable f_floor
+    lassign $f_floor low high
+    expr {int(round(log10($high / $low))) + 1}
+}
+
+proc sweep::point_names {} {
+    variable vds_axis
+    set names {id gm gds ie gmf gdsf cgg cgd cdb cgb s100 s500 nw}
+    foreach index [range [llength $vds_axis]] {
+        lappend names idv$index gmv$index gdsv$index
+    }
+    foreach index [range [floor_points]] {
+        lappend names sw$index
+    }
+    return $names
+}
+
+#------------------------------------------------------------------------------
+# Noise
+#------------------------------------------------------------------------------
+
+# White floor and 1/f parts from drain-current noise densities in A/rtHz.
+# Returns the floor in A^2/Hz and the 1/f part of each density in A^2/Hz,
+# each of them a number or the marker.
+proc sweep::noise_parts {floor_densities densities} {
+    variable flat
+    variable resolved
+    variable bound
+    variable marker
+    set powers [lmap density $floor_densities {expr {$density * $density}}]
+    set least [tcl::mathfunc::min {*}$powers]
+    if {$least <= 0} {
+        error "the drain-current noise is $least A^2/Hz"
+    }
+    set index [lsearch -exact $powers $least]
+    set level 0
+    foreach neighbour [list [expr {$index - 1}] [expr {$index + 1}]] {
+        if {$neighbour >= 0 && $neighbour < [llength $powers]
+            && [lindex $powers $neighbour] <= $least * (1.0 + $flat)} {
+            set level 1
+        }
+    }
+    set parts {}
+    foreach density $densities {
+        set excess [expr {$density * $density - $least}]
+        if {$level} {
+            set trusted [expr {$excess >= $resolved * $least}]
+        } else {
+            set trusted [expr {$least <= $bound * $excess}]
+        }
+        lappend parts [expr {$trusted ? $excess : $marker}]
+    }
+    list [expr {$level ? $least : $marker}] $parts
 }
 
 #------------------------------------------------------------------------------
@@ -151,11 +255,7 @@ proc sweep::deck {device corner} {
 #------------------------------------------------------------------------------
 
 proc sweep::rows {log device temp} {
-    variable width
-    variable vds_lin
-    variable k
-    variable pi
-    set names {id gm gds ie gmf gdsf cgg cgd cdb cgb s100 s500 sw}
+    set names [point_names]
     set rows {}
     set point ""
     foreach line [split $log \n] {
@@ -180,41 +280,77 @@ proc sweep::rows {log device temp} {
 proc sweep::row {point device temp} {
     variable width
     variable vds_lin
+    variable vds_axis
     variable k
     variable pi
-    foreach name {id gm gds ie gmf gdsf cgg cgd cdb cgb s100 s500 sw} {
+    variable marker
+    foreach name [point_names] {
         if {![dict exists $point $name] || ![string is double -strict [dict get $point $name]]} {
             error "point [dict get $point l] um, [dict get $point vgs] V has no numeric $name"
         }
         set $name [dict get $point $name]
     }
+    if {$nw != [floor_points]} {
+        error "point [dict get $point l] um, [dict get $point vgs] V has $nw floor frequencies, not [floor_points]"
+    }
     set l [dict get $point l]
     set area [expr {$width * $l}]
-    set white [expr {$sw * $sw}]
     set gm_safe [expr {max($gm, 1e-30)}]
-    set flicker {}
-    foreach density [list $s100 $s500] {
-        set excess [expr {max($density * $density - $white, 0.0)}]
-        lappend flicker [expr {sqrt($excess) / $gm_safe * sqrt($area)}]
+
+    # noise
+    set floor_densities [lmap index [range [floor_points]] {set sw$index}]
+    lassign [noise_parts $floor_densities [list $s100 $s500]] white parts
+    if {$white eq $marker} {
+        set gamma $marker
+    } else {
+        set gamma [expr {$white / (4 * $k * ($temp + 273.15) * $gm_safe)}]
     }
+    set flicker {}
+    foreach part $parts {
+        lappend flicker [expr {$part eq $marker ? $marker : sqrt($part) / $gm_safe * sqrt($area)}]
+    }
+
+    # V_DS axis
+    set axis {}
+    foreach index [range [llength $vds_axis]] {
+        lappend axis [expr {[set idv$index] / $width}] \
+            [expr {[set gmv$index] / max([set gdsv$index], 1e-30)}]
+    }
+
     list $l [dict get $point vgs] \
         [expr {$id / $width}] [expr {$gm / max($id, 1e-30)}] [expr {$gm / max($gds, 1e-30)}] \
         [expr {$gm / (2 * $pi * max($cgg, 1e-30))}] \
         [expr {$cgg / $width}] [expr {$cgd / $width}] [expr {$cgb / $width}] [expr {$cdb / $width}] \
-        [expr {$white / (4 * $k * ($temp + 273.15) * $gm_safe)}] {*}$flicker \
-        [expr {$ie / ($vds_lin * $width)}] [expr {$gmf / max($gdsf, 1e-30)}]
+        $gamma {*}$flicker \
+        [expr {$ie / ($vds_lin * $width)}] [expr {$gmf / max($gdsf, 1e-30)}] {*}$axis
 }
 
 #------------------------------------------------------------------------------
 # Table file
 #------------------------------------------------------------------------------
 
-proc sweep::table_text {device name corner rows} {
+proc sweep::column_list {} {
     variable columns
+    variable vds_axis
+    set list $columns
+    foreach value $vds_axis {
+        set millivolts [format %.0f [expr {$value * 1e3}]]
+        lappend list id_w_vds$millivolts A/um gm_gds_vds$millivolts -
+    }
+    return $list
+}
+
+proc sweep::table_text {device name corner rows} {
     variable width
     variable vds
     variable vds_lin
     variable vds_low
+    variable vds_axis
+    variable f_floor
+    variable flat
+    variable resolved
+    variable bound
+    variable marker
     set sign_note [expr {[string match p* $device] ? "magnitudes of V_SG, V_SD and I_D" : "V_SB = 0"}]
     set lines [list \
         "#==============================================================================" \
@@ -223,11 +359,16 @@ proc sweep::table_text {device name corner rows} {
         "# device   sky130_fd_pr__$device" \
         "# models   sky130A/libs.tech/combined/sky130.lib.spice, section [dict get $corner process]" \
         "# corner   $name: process [dict get $corner process], [dict get $corner temp] C, serves [join [dict get $corner serves] {, }]" \
-        "# bias     W = $width um, nf = 1, V_DS = $vds V, gch_w at V_DS = $vds_lin V, gm_gds_lo at V_DS = $vds_low V, $sign_note" \
-        "# noise    gamma = S_id(1 GHz) / (4 k T gm), vfl = 1/f part of the input noise times sqrt(W L)"]
+        "# bias     W = $width um, nf = 1, V_DS = $vds V, gm_gds_lo at V_DS = $vds_low V, $sign_note" \
+        "# gch_w    I_D / V_DS at V_DS = [format %g [expr {$vds_lin * 1e3}]] mV, not the conductance at V_DS = 0" \
+        "# vds      id_w_vdsN and gm_gds_vdsN at V_DS = N mV and the row's V_GS, N = [join [lmap value $vds_axis {format %g [expr {$value * 1e3}]}] {, }]" \
+        "# floor    white floor S_w = least S_id at [format %g [lindex $f_floor 0]] to [format %g [lindex $f_floor 1]] Hz, a point a decade, resolved where a decade neighbour is within [format %g [expr {$flat * 100}]] %" \
+        "# noise    gamma = S_w / (4 k T gm), vfl = sqrt(S_id - S_w) / gm times sqrt(W L), resolved where S_id - S_w >= [format %g [expr {$resolved * 100}]] % of S_w" \
+        "#          where S_w is not resolved, the least S_id stands for it in vfl if it is at most [format %g [expr {$bound * 100}]] % of S_id - S_w" \
+        "# marker   '$marker' stands for a noise value that is not resolved, and no reader interpolates through it"]
     set names {}
     set units {}
-    foreach {column unit} $columns {
+    foreach {column unit} [column_list] {
         lappend names $column
         lappend units $unit
     }
@@ -235,7 +376,11 @@ proc sweep::table_text {device name corner rows} {
     foreach row $rows {
         set formatted [list [lindex $row 0] [lindex $row 1]]
         foreach value [lrange $row 2 end] {
-            lappend formatted [format %.5e $value]
+            if {$value eq $marker} {
+                lappend formatted $marker
+            } else {
+                lappend formatted [format %.5e $value]
+            }
         }
         lappend lines [join $formatted { }]
     }

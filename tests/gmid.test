@@ -4,6 +4,7 @@
 
 source [file join [pwd] tests common.tcl]
 source [file join [pwd] sizer gmid.tcl]
+source [file join [pwd] gmid sweep.tcl]
 
 set folder [scratch gmid]
 set small [gmid::load tests/cases/gmid_small.txt]
@@ -46,7 +47,7 @@ test gmid-1.6 {the other length is kept apart} -body {
     gmid::at_vgs $small 1 0.3 cgg_w
 } -result 3e-15
 
-test gmid-1.7 {every committed table loads and answers at gm/ID = 10} -body {
+test gmid-1.7 {every committed table loads, answers at gm/ID = 10 and holds the V_DS axis} -body {
     set failed {}
     foreach path [lsort [glob gmid/tables/*.txt]] {
         set table [gmid::load $path]
@@ -54,6 +55,9 @@ test gmid-1.7 {every committed table loads and answers at gm/ID = 10} -body {
             if {[catch {gmid::at_gm_id $table $length 10 id_w} message]} {
                 lappend failed $message
             }
+        }
+        if {[gmid::vds_axis $table] ne {100 200 450 900 1350}} {
+            lappend failed "$path: V_DS axis [gmid::vds_axis $table]"
         }
     }
     set failed
@@ -113,7 +117,9 @@ test gmid-2.10 {the sweep refuses an unknown table corner and writes nothing} -b
 
 # One operating point of nfet_01v8_lvt at L = 0.5 um and tt, with C_gg taken
 # from the gate current of a 10 mV ramp in a transient run rather than from
-# the table's small-signal run.
+# the table's small-signal run, and gm/gds at V_DS = 0.45 V from central
+# differences of the drain current over 20 mV rather than from the model's
+# derivatives.
 test gmid-3.1 {a fresh ngspice point agrees with the committed table within 1 %} -body {
     set table [gmid::load gmid/tables/nfet_01v8_lvt.tt_27.txt]
     set corner [spice::corner [spice::corners signoff/channel.limits.toml] tt]
@@ -122,16 +128,60 @@ test gmid-3.1 {a fresh ngspice point agrees with the committed table within 1 %}
         "vd d 0 0.9" "vg g 0 pwl(0 0.6 20n 0.6 30n 0.61 60n 0.61)" \
         "xm d g 0 0 $model w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58" \
         .control op "let id = @m.xm.m$model\[id\]" "let gm = @m.xm.m$model\[gm\]" "print id gm" \
-        "tran 0.1n 60n" "meas tran ig avg i(vg) from=22n to=28n" ".endc" .end] \n]
+        "tran 0.1n 60n" "meas tran ig avg i(vg) from=22n to=28n" \
+        "alter vd dc = 0.45" "dc vg 0.59 0.61 0.01" \
+        "let idh = -i(vd)\[1\]" "let gmh = (i(vd)\[0\] - i(vd)\[2\]) / 0.02" "print idh gmh" \
+        "dc vd 0.44 0.46 0.01" "let gdsh = (i(vd)\[0\] - i(vd)\[2\]) / 0.02" "print gdsh" \
+        ".endc" .end] \n]
     set log [spice::run [file join $folder point] point $deck]
-    set values [spice::values $log {id gm ig}]
+    set values [spice::values $log {id gm ig idh gmh gdsh}]
     set id_w [expr {[dict get $values id] / 10.0}]
     set gm_id [expr {[dict get $values gm] / [dict get $values id]}]
     set cgg_w [expr {abs([dict get $values ig]) / (0.01 / 10e-9) / 10.0}]
+    set gm_gds [expr {[dict get $values gmh] / [dict get $values gdsh]}]
     list [near $id_w [gmid::at_vgs $table 0.5 0.6 id_w] 0.01] \
          [near $gm_id [gmid::at_vgs $table 0.5 0.6 gm_id] 0.01] \
-         [near $cgg_w [gmid::at_vgs $table 0.5 0.6 cgg_w] 0.01]
-} -result {1 1 1}
+         [near $cgg_w [gmid::at_vgs $table 0.5 0.6 cgg_w] 0.01] \
+         [near $gm_gds [gmid::gm_gds_at $table 0.5 [expr {[dict get $values idh] / 10.0}] 0.45] 0.01]
+} -result {1 1 1 1}
+
+# The point of nfet_01v8_lvt in the issue of the white-noise factor: W =
+# 10 um, L = 0.15 um, V_DS = 0.9 V, V_GS = 0.1 V, the tables' junction
+# areas. Its drain-current noise is flat from 1 kHz to 10 MHz and rises
+# from about 100 MHz, so the 1 GHz value gives gamma = 4.17 and the flat
+# part 1.45. The 1/f part there lies far under the floor.
+test gmid-3.2 {the white floor of a weak-inversion point is the flat part of a fresh spectrum} -body {
+    set table [gmid::load gmid/tables/nfet_01v8_lvt.tt_27.txt]
+    set corner [spice::corner [spice::corners signoff/channel.limits.toml] tt]
+    set model sky130_fd_pr__nfet_01v8_lvt
+    set frequencies {1k 10k 100k 1meg 10meg 100meg 1g 10g}
+    set lines [list "issue point" {*}[spice::model_lines $corner] ".temp 27" \
+        "vd s 0 0.9" "vmeas s d 0" "hout out 0 vmeas 1" "vg g 0 dc 0.1 ac 1" \
+        "xm d g 0 0 $model w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58" \
+        .control op "let gm = @m.xm.m$model\[gm\]" "print gm" \
+        "noise v(out) vg dec 1 1k 10g" "setplot noise1" "let count = length(onoise_spectrum)" "print count"]
+    foreach name $frequencies index {0 1 2 3 4 5 6 7} {
+        lappend lines "let s$name = onoise_spectrum\[$index\]" "print s$name"
+    }
+    lappend lines .endc .end
+    set log [spice::run [file join $folder issue] issue [join $lines \n]]
+    set values [spice::values $log [list gm count {*}[lmap name $frequencies {set _ s$name}]]]
+    if {[dict get $values count] != 8} {
+        error "the noise run gave [dict get $values count] frequencies, not 8"
+    }
+    set kt4 [expr {4 * 1.380649e-23 * 300.15 * [dict get $values gm]}]
+    set flat [lmap name {1k 10k 100k 1meg 10meg} {dict get $values s$name}]
+    set floor [expr {[tcl::mathfunc::min {*}$flat]}]
+    set gamma [expr {$floor * $floor / $kt4}]
+    set gamma_1g [expr {pow([dict get $values s1g], 2) / $kt4}]
+    set row [lsearch -inline -index 1 [gmid::rows $table 0.15] 0.100]
+    set columns [lmap name {gamma vfl_100k vfl_500k} {gmid::column $table $name}]
+    list [near $floor 1.576e-14 0.005] \
+         [expr {[tcl::mathfunc::max {*}$flat] <= 1.005 * $floor}] \
+         [near $gamma 1.45 0.01] [near $gamma_1g 4.17 0.01] \
+         [near [lindex $row [lindex $columns 0]] $gamma 0.01] \
+         [lindex $row [lindex $columns 1]] [lindex $row [lindex $columns 2]]
+} -result {1 1 1 1 1 unresolved unresolved}
 
 #------------------------------------------------------------------------------
 # V_DS axis
@@ -211,5 +261,53 @@ test gmid-5.5 {the marker outside a noise column is refused} -body {
 test gmid-5.6 {the bias cell's reader refuses a marked row too} -body {
     bias::at_current $marked 1 1e-6 vfl_500k
 } -returnCodes error -match glob -result {vfl_500k by ln_id: no value at * in tests/cases/gmid_marked.txt at L = 1 um, because a bracketing row is marked unresolved}
+
+test gmid-5.7 {no committed table holds a zero in a noise column} -body {
+    set zeros {}
+    foreach path [lsort [glob gmid/tables/*.txt]] {
+        set table [gmid::load $path]
+        set columns [lmap name {gamma vfl_100k vfl_500k} {gmid::column $table $name}]
+        dict for {length rows} [dict get $table lengths] {
+            foreach row $rows {
+                foreach index $columns {
+                    set value [lindex $row $index]
+                    if {$value ne $gmid::marker && $value <= 0} {
+                        lappend zeros "$path L = $length V_GS = [lindex $row 1]"
+                    }
+                }
+            }
+        }
+    }
+    llength $zeros
+} -result 0
+
+#------------------------------------------------------------------------------
+# White floor and 1/f parts of the sweep
+#------------------------------------------------------------------------------
+
+proc densities {powers} {
+    lmap power $powers {expr {sqrt($power)}}
+}
+
+test gmid-6.1 {the floor is the least point, in either order} -body {
+    list [lindex [sweep::noise_parts [densities {1.5 1.0 1.04}] {}] 0] \
+         [lindex [sweep::noise_parts [densities {1.04 1.0 1.5}] {}] 0]
+} -result {1.0 1.0}
+
+test gmid-6.2 {a neighbour 4 % above the least point resolves the floor, 6 % does not} -body {
+    list [format %.4g [lindex [sweep::noise_parts [densities {3.0 1.0 1.04}] {}] 0]] \
+         [lindex [sweep::noise_parts [densities {3.0 1.0 1.06}] {}] 0] \
+         [lindex [sweep::noise_parts [densities {1.06 1.0 3.0}] {}] 0]
+} -result {1 unresolved unresolved}
+
+test gmid-6.3 {a 1/f part just over 0.1 % of a resolved floor is kept, just under it is not} -body {
+    lassign [sweep::noise_parts [densities {1.0 1.0}] [densities {1.0011 1.0009 0.9}]] floor parts
+    list [format %.2g [lindex $parts 0]] [lrange $parts 1 end]
+} -result {0.0011 {unresolved unresolved}}
+
+test gmid-6.4 {past an unresolved floor, a 1/f part is kept where the floor is under 5 % of it} -body {
+    lassign [sweep::noise_parts [densities {9.0 4.0 2.0}] [densities {44.0 41.0}]] floor parts
+    list $floor [format %.4g [lindex $parts 0]] [lindex $parts 1]
+} -result {unresolved 42 unresolved}
 
 cleanupTests
