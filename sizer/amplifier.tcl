@@ -317,15 +317,13 @@ proc amplifier::stages {targets sizes corner res cap {scale 1.0}} {
         gbw $gbw gm_out $gm_out]
     set kt4 [expr {4.0 * $k * ($temp + 273.15)}]
     foreach f {100k 500k} {
-        set pair [expr {$kt4 * [gmid::at_id_w $lvt $l_pair $id_w1 gamma] / $gm1 \
-            + pow([gmid::at_id_w $lvt $l_pair $id_w1 vfl_$f], 2) / ($w_pair * $l_pair)}]
+        set pair [gmid::input_noise $lvt $l_pair $id_w1 $f $temp $gm1 [expr {$w_pair * $l_pair}]]
         set load [expr {$kt4 / ($r_load * $gm1 * $gm1)}]
-        set fold [expr {$kt4 * [gmid::at_id_w $lvt $l_fold $id_w2 gamma] / $gm2 \
-            + pow([gmid::at_id_w $lvt $l_fold $id_w2 vfl_$f], 2) / ($w_fold * $l_fold)}]
-        set source [expr {pow($gm_source / $gm2, 2) * ($kt4 * [gmid::at_id_w $plvt $pu_l $id_w_source gamma] / $gm_source \
-            + pow([gmid::at_id_w $plvt $pu_l $id_w_source vfl_$f], 2) / ($m_source * $pu_w * $pu_l))}]
-        set mirror [expr {pow($gm_mirror / $gm2, 2) * ($kt4 * [gmid::at_id_w $nfet $nm_l $id_w_mirror gamma] / $gm_mirror \
-            + pow([gmid::at_id_w $nfet $nm_l $id_w_mirror vfl_$f], 2) / ($m_cascode * $nm_w * $nm_l))}]
+        set fold [gmid::input_noise $lvt $l_fold $id_w2 $f $temp $gm2 [expr {$w_fold * $l_fold}]]
+        set source [expr {pow($gm_source / $gm2, 2) \
+            * [gmid::input_noise $plvt $pu_l $id_w_source $f $temp $gm_source [expr {$m_source * $pu_w * $pu_l}]]}]
+        set mirror [expr {pow($gm_mirror / $gm2, 2) \
+            * [gmid::input_noise $nfet $nm_l $id_w_mirror $f $temp $gm_mirror [expr {$m_cascode * $nm_w * $nm_l}]]}]
         set second [expr {2.0 * ($fold + $source + $mirror) / ($a1 * $a1)}]
         dict set results en_$f [expr {sqrt(2.0 * ($pair + $load) + $second)}]
     }
@@ -433,10 +431,8 @@ proc amplifier::tia_noise {targets sizes corner c_ext folder} {
         f_tail [expr {1.0 / (2.0 * $pi * $r_filter * $c_filter)}]]
     foreach {name f} {100k 1e5 500k 5e5} {
         set w [expr {2.0 * $pi * $f}]
-        set unit [expr {$kt4 * [gmid::at_id_w $nfet $nu_l $id_w_unit gamma] * $gm_unit \
-            + pow($gm_unit * [gmid::at_id_w $nfet $nu_l $id_w_unit vfl_$name], 2) / ($nu_w * $nu_l)}]
-        set core [expr {$kt4 * [gmid::at_id_w $plvt $bp_l $id_w_core gamma] * $gm_core \
-            + pow($gm_core * [gmid::at_id_w $plvt $bp_l $id_w_core vfl_$name], 2) / ($bp_w * $bp_l)}]
+        set unit [expr {$gm_unit * $gm_unit * [gmid::input_noise $nfet $nu_l $id_w_unit $name $temp $gm_unit [expr {$nu_w * $nu_l}]]}]
+        set core [expr {$gm_core * $gm_core * [gmid::input_noise $plvt $bp_l $id_w_core $name $temp $gm_core [expr {$bp_w * $bp_l}]]}]
 
         # The four core devices of the beta multiplier are taken as equal
         # sources at the mirror gate, a rough figure that the tail-gate

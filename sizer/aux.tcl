@@ -197,10 +197,8 @@ proc aux::predict {targets sizes variant corner res cap} {
         offset [offset_sigma [pelgrom nfet_01v8_lvt] $w_pair $l_pair [pelgrom pfet_01v8_lvt] $w_mirror $l_mirror [expr {$gm3 / $gm1}]] \
         supply [expr {2.0 * $i_pair + $i_out + [targets::positive $targets aux.i_ref]}]]
     foreach f {100k 500k} {
-        set pair [expr {$kt4 * [gmid::at_id_w $lvt $l_pair $id_w1 gamma] / $gm1 \
-            + pow([gmid::at_id_w $lvt $l_pair $id_w1 vfl_$f], 2) / ($w_pair * $l_pair)}]
-        set mirror [expr {pow($gm3 / $gm1, 2) * ($kt4 * [gmid::at_id_w $plvt $l_mirror $id_w3 gamma] / $gm3 \
-            + pow([gmid::at_id_w $plvt $l_mirror $id_w3 vfl_$f], 2) / ($w_mirror * $l_mirror))}]
+        set pair [gmid::input_noise $lvt $l_pair $id_w1 $f $temp $gm1 [expr {$w_pair * $l_pair}]]
+        set mirror [expr {pow($gm3 / $gm1, 2) * [gmid::input_noise $plvt $l_mirror $id_w3 $f $temp $gm3 [expr {$w_mirror * $l_mirror}]]}]
         dict set result en_$f [expr {sqrt(2.0 * ($pair + $mirror))}]
     }
     return $result

@@ -126,7 +126,8 @@ proc gmid::interpolate {xs ys x what} {
             }
             foreach xk [list $x0 $x1] yk [list $y0 $y1] {
                 if {$yk eq $marker} {
-                    error "$what: no value at $x, because the row at $xk is marked $marker"
+                    return -code error -errorcode {GMID UNRESOLVED} \
+                        "$what: no value at $x, because the row at $xk is marked $marker"
                 }
             }
             return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
@@ -238,4 +239,22 @@ proc gmid::gm_gds_at {table length id_w vds} {
     set y0 [by $table $length id_w_vds$low $id_w gm_gds_vds$low]
     set y1 [by $table $length id_w_vds$high $id_w gm_gds_vds$high]
     expr {$y0 + ($y1 - $y0) * ($millivolts - $low) / double($high - $low)}
+}
+
+#------------------------------------------------------------------------------
+# Input noise
+#------------------------------------------------------------------------------
+
+# Gate-referred noise PSD of a device of gate area W L, at gm and a column
+# vfl_<frequency>: white 4 k T gamma / gm plus the 1/f part. Where the 1/f
+# part is marked unresolved it was below 1e-3 of the white floor, so that
+# bound stands for it; the reader itself still refuses the row.
+proc gmid::input_noise {table length id_w frequency temp gm area} {
+    set white [expr {4.0 * 1.380649e-23 * ($temp + 273.15) * [at_id_w $table $length $id_w gamma] / $gm}]
+    try {
+        set flicker [expr {pow([at_id_w $table $length $id_w vfl_$frequency], 2) / $area}]
+    } trap {GMID UNRESOLVED} {} {
+        set flicker [expr {1e-3 * $white}]
+    }
+    expr {$white + $flicker}
 }

@@ -310,4 +310,30 @@ test gmid-6.4 {past an unresolved floor, a 1/f part is kept where the floor is u
     list $floor [format %.4g [lindex $parts 0]] [lindex $parts 1]
 } -result {unresolved 42 unresolved}
 
+#------------------------------------------------------------------------------
+# Input noise with the 1/f bound
+#------------------------------------------------------------------------------
+
+# At 6e-6 A/um, gamma is 1.6 + 0.4 x 4/8 = 1.8 and vfl 4.0e-9 + 2.0e-9 x 4/8
+# = 5.0e-9. With gm = 1 mS at 27 C and 2 um2: 4 k T 1.8 / 1e-3 + 25e-18 / 2
+# = 2.9837e-17 + 1.25e-17.
+test gmid-5.1 {white and 1/f parts of a resolved row by hand} -body {
+    format %.4e [gmid::input_noise $marked 1 6e-6 500k 27 1e-3 2.0]
+} -result 4.2337e-17
+
+# At 1e-6 A/um the 1/f part is marked, so it stands at 1e-3 of the white
+# part, 4 k T 1.4842 / 1e-3 (gamma 1.2 + 0.4 x 0.9 / 1.9).
+test gmid-5.2 {a marked 1/f part stands at 1e-3 of the white floor} -body {
+    set white [expr {4 * 1.380649e-23 * 300.15 * (1.2 + 0.4 * 0.9e-6 / 1.9e-6) / 1e-3}]
+    near [gmid::input_noise $marked 1 1e-6 500k 27 1e-3 2.0] [expr {1.001 * $white}] 1e-9
+} -result 1
+
+test gmid-5.3 {a marked point is still refused by the reader itself} -body {
+    gmid::at_id_w $marked 1 1e-6 vfl_500k
+} -returnCodes error -match glob -result {*marked unresolved*}
+
+test gmid-5.4 {a point outside the table is not taken for a marked one} -body {
+    gmid::input_noise $marked 1 1e-4 500k 27 1e-3 2.0
+} -returnCodes error -match glob -result {*outside the table*}
+
 cleanupTests
