@@ -7,7 +7,7 @@ package require Tcl 8.6
 
 set here [file dirname [file normalize [info script]]]
 set ::sizer_root [file dirname $here]
-foreach part {targets spice kit gmid servo pseudo_resistor amplifier aux bias} {
+foreach part {targets spice kit gmid servo pseudo_resistor amplifier aux bias bank} {
     source [file join $here $part.tcl]
 }
 
@@ -260,7 +260,8 @@ proc sizer::main {argv} {
     set amp [amplifier::size $targets]
     set aux [dict merge [aux::size $targets aux1] [aux::size $targets aux2]]
     set bias [bias::size $targets]
-    set sizes [dict merge $sizes $amp $aux $bias]
+    set bank [bank::size $targets $corners [file join $run_folder bank]]
+    set sizes [dict merge $sizes $amp $aux $bias [dict get $bank sizes]]
 
     write_all $output [dict create \
         sizes.tcl             [sizes_text $sizes] \
@@ -268,8 +269,9 @@ proc sizer::main {argv} {
         tia_amp.spice         [amplifier::netlist $amp] \
         aux_amp.spice         [aux::netlist $aux] \
         bias.spice            [bias::netlist $bias] \
+        comp_bank.spice       [bank::netlist [dict get $bank sizes]] \
         report.txt            [join [list [report_text $targets $pr $servo_rows] [amplifier_report $targets $amp] \
-                                  [aux_report $targets $aux] [bias_report $targets $sizes]] \n\n]]
+                                  [aux_report $targets $aux] [bias_report $targets $sizes] [bank::report $bank]] \n\n]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
