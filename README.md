@@ -24,6 +24,7 @@ The table lists the cells built so far.
 | tia_amp | netlist/tia_amp.spice | not yet | bench/tia_open.sp, bench/tia_cin.sp, bench/tia_swing.sp |
 | aux_amp_oa1, aux_amp_oa2 | netlist/aux_amp.spice | not yet | bench/aux_open.sp, bench/aux_offset.sp |
 | bias | netlist/bias.spice | not yet | bench/bias_op.sp, bench/bias_startup.sp, bench/supply.sp |
+| comp_bank | netlist/comp_bank.spice | not yet | bench/residual.sp, on the channel netlist |
 
 The sizer stands on gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt,
 one file per device and device corner (process and temperature), written by
