@@ -5,7 +5,7 @@ TIA amplifier noise in the TIA configuration
 
 * C_VG outside A0 at its smallest and largest: stray, C_Z and wiring with
 * C_E of 30 fF, or with C_E of 300 fF and the whole bank
-.param vdd=1.8 cext=2.43p
+.param vdd=1.8 cext=2.58p
 
 * supplies
 vdd  vdd 0 {vdd}

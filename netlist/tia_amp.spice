@@ -7,7 +7,7 @@
 * reference and nMOS sinks
 XB0   IBIAS IBIAS VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=1
 XT1   T1    TG    VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=80
-XT2   T2    IBIAS VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=8
+XT2   T2    IBIAS VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=16
 XSP   VBP   IBIAS VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=1
 XSC   VBPC  IBIAS VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=1
 XSB   VBPAB IBIAS VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=1
@@ -27,16 +27,16 @@ XRF2  TF1   VDD   TG    VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20
 XCT   VSS   TG    VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=10
 
 * input pair, VG inverting
-XM1   D1    VG     T1   VSS sky130_fd_pr__nfet_01v8_lvt w=477.12 l=0.5 nf=48
-XM2   D2    VREF_F T1   VSS sky130_fd_pr__nfet_01v8_lvt w=477.12 l=0.5 nf=48
+XM1   D1    VG     T1   VSS sky130_fd_pr__nfet_01v8_lvt w=362.23 l=0.5 nf=37
+XM2   D2    VREF_F T1   VSS sky130_fd_pr__nfet_01v8_lvt w=362.23 l=0.5 nf=37
 XR1   VDD   D1     VSS  sky130_fd_pr__res_high_po w=1.41 l=4.76
 XR2   VDD   D2     VSS  sky130_fd_pr__res_high_po w=1.41 l=4.76
 
 * folded cascode
-XM3   F1    D2    T2    VSS sky130_fd_pr__nfet_01v8_lvt w=22.95 l=0.5 nf=3
-XM4   F2    D1    T2    VSS sky130_fd_pr__nfet_01v8_lvt w=22.95 l=0.5 nf=3
-XM5   F1    VBP   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=6
-XM6   F2    VBP   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=6
+XM3   F1    D2    T2    VSS sky130_fd_pr__nfet_01v8_lvt w=45.90 l=0.5 nf=5
+XM4   F2    D1    T2    VSS sky130_fd_pr__nfet_01v8_lvt w=45.90 l=0.5 nf=5
+XM5   F1    VBP   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=10
+XM6   F2    VBP   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=10
 XM7   X1    VBPC  F1    VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=2
 XM8   GP    VBPC  F2    VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=2
 XM9   X1    VBNC  Y1    VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2
@@ -57,8 +57,8 @@ XMPO  OUT   GP    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=30
 XMNO  OUT   GN    VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=30
 
 * Miller capacitors and C_F, top plates first
-XCM1  GP    OUT   sky130_fd_pr__cap_mim_m3_1 w=14.82 l=14.82
-XCM2  GN    OUT   sky130_fd_pr__cap_mim_m3_1 w=14.82 l=14.82
+XCM1  GP    OUT   sky130_fd_pr__cap_mim_m3_1 w=18.53 l=18.53
+XCM2  GN    OUT   sky130_fd_pr__cap_mim_m3_1 w=18.53 l=18.53
 XCF   VG    OUT   sky130_fd_pr__cap_mim_m3_1 w=7.60 l=7.60
 
 .ends tia_amp

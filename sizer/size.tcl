@@ -7,7 +7,7 @@ package require Tcl 8.6
 
 set here [file dirname [file normalize [info script]]]
 set ::sizer_root [file dirname $here]
-foreach part {targets spice kit gmid servo pseudo_resistor amplifier aux bias} {
+foreach part {targets spice kit gmid servo pseudo_resistor amplifier aux bias bank} {
     source [file join $here $part.tcl]
 }
 
@@ -108,15 +108,14 @@ proc sizer::tia_noise_report {targets sizes corners folder} {
     join $lines \n
 }
 
-# C_VG outside A0 and C_F: stray, C_Z, wiring and the smallest C_E, or the
-# largest C_E and the whole bank
+# C_VG outside A0 and C_F: stray, C_Z and wiring, with the smallest C_E and
+# the bank with every group clear, or the largest C_E and every group set.
+# The bank's part is its own capacitance on VG at tt, switches included.
 proc sizer::c_ext_bounds {targets sizes} {
     set c_z [expr {[dict get $sizes servo.cz_m] * [amplifier::mim [dict get $sizes servo.cz_side]]}]
-    set c_min [expr {[targets::number $targets amp.c_stray] + $c_z \
-        + [targets::number $targets amp.c_e_min] + [targets::number $targets amp.c_wiring]}]
-    set c_max [expr {$c_min - [targets::number $targets amp.c_e_min] \
-        + [targets::number $targets amp.c_e_max] + [targets::number $targets amp.c_bank]}]
-    list $c_min $c_max
+    set common [expr {[targets::number $targets amp.c_stray] + $c_z + [targets::number $targets amp.c_wiring]}]
+    list [expr {$common + [targets::number $targets amp.c_e_min] + [dict get $sizes bank.c_off_tt] * 1e-15}] \
+        [expr {$common + [targets::number $targets amp.c_e_max] + [dict get $sizes bank.c_on_tt] * 1e-15}]
 }
 
 # OA_1 and OA_2 predictions at the typical and slow corners, and the ripple
@@ -353,7 +352,11 @@ proc sizer::main {argv} {
     set aux [dict merge [aux::size $targets aux1] [aux::size $targets aux2]]
     set bias [bias::size $targets]
     lassign [kit::mim_units [targets::positive $targets servo.c_ra]] cra_side cra_m
-    set sizes [dict merge $sizes $amp $aux $bias [dict create servo.cra_side $cra_side servo.cra_m $cra_m \
+    set bank [bank::size $targets $corners [file join $run_folder bank]]
+    set vg_tt [dict get $bank vg tt]
+    set sizes [dict merge $sizes $amp $aux $bias [dict get $bank sizes] [dict create \
+        bank.c_off_tt [format %.1f [expr {[dict get $vg_tt c_off] * 1e15}]] \
+        bank.c_on_tt  [format %.1f [expr {[dict get $vg_tt c_on] * 1e15}]] servo.cra_side $cra_side servo.cra_m $cra_m \
         servo.cz_side 0 servo.cz_m 1]]
 
     # servo, with C_Z drawn as one square in the pseudo-resistor cell
@@ -374,10 +377,11 @@ proc sizer::main {argv} {
         aux_amp.spice         [aux::netlist $aux] \
         bias.spice            [bias::netlist $bias] \
         servo.spice           [servo::netlist $sizes] \
+        comp_bank.spice       [bank::netlist [dict get $bank sizes]] \
         report.txt            [join [list [report_text $targets $pr] [servo_report $targets $sizes $corners $parts [file join $run_folder servo]] \
                                   [amplifier_report $targets $sizes] \
                                   [tia_noise_report $targets $sizes $corners [file join $run_folder amplifier]] \
-                                  [aux_report $targets $aux] [bias_report $targets $sizes]] \n\n]]
+                                  [aux_report $targets $aux] [bias_report $targets $sizes] [bank::report $bank]] \n\n]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
