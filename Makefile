@@ -9,9 +9,9 @@ CONFIG  := signoff/channel.toml
 CELLS   := pseudo_resistor
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tables sizes layout signoff unit test clean
+.PHONY: all tables sizes layout digital verilog signoff unit test clean
 
-all: tables sizes layout signoff
+all: tables sizes layout digital signoff
 
 #------------------------------------------------------------------------------
 # gm/ID tables
@@ -48,16 +48,58 @@ build/gds/%.gds: layout/%.tcl netlist/sizes.tcl
 	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 
 #------------------------------------------------------------------------------
+# Digital control
+#------------------------------------------------------------------------------
+
+MODULES := code_register iq_divider
+
+# d_cosim ports in the order of Verilator's model, which puts edge inputs first
+PORTS_code_register := SCLK LOAD RESET SDATA CODE
+PORTS_iq_divider    := CLK RESET I IB Q QB
+
+# Flags of the environment would reach g++ through Verilator's own makefile,
+# so they are dropped. g++ then gets -Os, -fpic and Verilator's warning flags,
+# and the Verilator makefile is read back to show that no -march is among them.
+CLEAN_ENV := env -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u USER_CPPFLAGS -u USER_LDFLAGS
+
+digital: $(MODULES:%=build/digital/%.so)
+
+# Every vlnggen library exports the same names (Vlng and the Verilator
+# runtime), and d_cosim opens them all into one global scope, so the second
+# model would run the first one's code. Each library is therefore linked
+# again from vlnggen's objects with -Bsymbolic, which binds it to its own.
+build/digital/%.so: digital/%.v digital/check_library.tcl
+	rm -rf build/digital/$* $@
+	mkdir -p build/digital/$*
+	cd build/digital/$* && $(CLEAN_ENV) ngspice vlnggen ../../../$< </dev/null > vlnggen.log 2>&1 || { cat vlnggen.log; false; }
+	test -f build/digital/$*/$*.so || { cat build/digital/$*/vlnggen.log; echo "vlnggen built no library of $*" >&2; false; }
+	$(CLEAN_ENV) MAKEFLAGS= make -s -n -B -C build/digital/$*/$*_obj_dir -f Vlng.mk > build/digital/$*/commands.txt
+	tclsh digital/check_library.tcl build/digital/$*/$*_obj_dir build/digital/$*/commands.txt $(PORTS_$*)
+	cd build/digital/$*/$*_obj_dir && g++ --shared -Wl,-Bsymbolic verilator_shim.o verilated.o verilated_threads.o Vlng__ALL.a -pthread -o ../linked.so
+	nm -D build/digital/$*/linked.so | grep -q ' T Cosim_setup$$'
+	mv build/digital/$*/linked.so $@
+
+# Icarus testbenches, which end in $$fatal on the first wrong output
+verilog: $(MODULES:%=build/digital/%_tb.pass)
+
+build/digital/%_tb.pass: digital/%_tb.v digital/%.v
+	mkdir -p build/digital
+	iverilog -g2012 -Wall -o build/digital/$*_tb $^
+	set -o pipefail && vvp -n build/digital/$*_tb | tee build/digital/$*_tb.log
+	grep -q '^$*: [0-9]* checks passed$$' build/digital/$*_tb.log
+	touch $@
+
+#------------------------------------------------------------------------------
 # Tests and sign-off
 #------------------------------------------------------------------------------
 
 unit:
 	tclsh tests/run.tcl
 
-signoff: layout
+signoff: layout digital
 	signoff run $(CONFIG)
 
-test: unit signoff
+test: unit verilog signoff
 
 clean:
 	rm -rf build
