@@ -16,7 +16,7 @@ foreach patch [lsort [glob -nocomplain tests/faults/*.patch]] {
     test faults-$name-2 "$name applies to a copy of the project" -body {
         set copy [file join $folder $name]
         file mkdir $copy
-        foreach part {bench netlist sizer layout signoff} {
+        foreach part {bench netlist sizer layout signoff digital} {
             file copy -force $part $copy
         }
         exec patch -p1 -d $copy -i [file normalize $patch]
