@@ -25,6 +25,11 @@ The table lists the cells built so far.
 | aux_amp_oa1, aux_amp_oa2 | netlist/aux_amp.spice | not yet | bench/aux_open.sp, bench/aux_offset.sp |
 | bias | netlist/bias.spice | not yet | bench/bias_op.sp, bench/bias_startup.sp, bench/supply.sp |
 
+The digital control is written in Verilog in digital/: the compensation
+code register and the I/Q clock divider, described in doc/digital.rst. Each
+has an Icarus Verilog testbench, and both are compiled with ngspice's
+vlnggen (Verilator) for d_cosim and run with the channel in bench/cosim.sp.
+
 The sizer stands on gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt,
 one file per device and device corner (process and temperature), written by
 gmid/sweep.tcl and read through sizer/gmid.tcl.
@@ -36,8 +41,8 @@ yet is listed in signoff/pending, which CI prints at its end.
 
 | command | what it does |
 |---|---|
-| `make` | sizes the cells, rewrites netlist/, draws the layouts and runs sign-off |
-| `make test` | runs every test suite, draws the layouts and runs sign-off, as CI does |
+| `make` | sizes the cells, rewrites netlist/, draws the layouts, builds the d_cosim libraries and runs sign-off |
+| `make test` | runs every test suite and the Icarus testbenches, draws the layouts, builds the d_cosim libraries and runs sign-off, as CI does |
 
 `make sizes` alone reruns the sizer. Its outputs in netlist/ are committed,
 and a test checks them against a rebuild.
@@ -65,7 +70,9 @@ The project needs the tools below. The machine image carries them, and
 | ngspice | 45 | ngspice 44.2 is the nearest served |
 | Magic | 8.3 | none is served |
 | netgen | 1.5 | netgen-lvs |
-| Icarus Verilog | 12 | iverilog |
+| Icarus Verilog | 13.0 | iverilog 12.0 is the nearest served |
+| Verilator | 5.046 | verilator 5.032 is the nearest served |
+| C++ compiler (g++) | 12.4 | g++ |
 | signoff | as installed | none |
 
 The PDK is found through $PDK_ROOT, which must hold sky130A.
