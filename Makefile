@@ -93,7 +93,7 @@ build/digital/%_tb.pass: digital/%_tb.v digital/%.v
 # Tests and sign-off
 #------------------------------------------------------------------------------
 
-unit:
+unit: digital
 	tclsh tests/run.tcl
 
 signoff: layout digital

@@ -29,6 +29,7 @@ vcmp   cmp  0   {vdd/2}
 cout   out  0   2p
 
 xchannel vdd vss vg out cmp code0 code1 code2 code3 vref channel
+.include channel_start.inc
 
 *------------------------------------------------------------------------------
 * Digital control

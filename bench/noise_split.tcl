@@ -67,9 +67,9 @@ proc noise_split::read_raw {path} {
 #------------------------------------------------------------------------------
 
 # Output noise of every device, referred to the input through the gain of
-# each frequency. A MOS device has its own total. A resistor's body and
-# heads are summed. Every other onoise vector must be a part of a device
-# already counted, or the split is refused.
+# each frequency. A MOS device and a diode have their own totals. A
+# resistor's body and heads are summed. Every other onoise vector must be a
+# part of a device already counted, or the split is refused.
 proc noise_split::devices {vectors} {
     foreach name {frequency inoise_spectrum onoise_spectrum} {
         if {![dict exists $vectors $name]} {
@@ -88,8 +88,10 @@ proc noise_split::devices {vectors} {
     dict for {name values} $vectors {
         if {[regexp {^onoise\.m\.(.+)\.msky130_fd_pr__[a-z0-9_]+$} $name -> device]} {
         } elseif {[regexp {^onoise_r\.(.+)\.(r[a-z0-9]+)$} $name -> device]} {
+        } elseif {[regexp {^onoise_(d[a-z0-9]+)$} $name -> device]} {
         } elseif {[regexp {^onoise\.m\..+\.msky130_fd_pr__[a-z0-9_]+\.[a-z0-9]+$} $name]
                   || [regexp {^onoise_r\..+_(thermal|1overf)$} $name]
+                  || [regexp {^onoise_d[a-z0-9]+_(id|rs|1overf)$} $name]
                   || $name in {frequency inoise_spectrum onoise_spectrum gain}} {
             continue
         } else {

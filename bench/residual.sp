@@ -6,7 +6,7 @@ Compensation residual
 * The test capacitor is driven alone in a second run at each code, and the
 * residual is its value times the ratio of the two outputs, so the channel's
 * own transfer, C_F included, cancels.
-.param vdd=1.8 ce=120f ctest=0.3p
+.param vdd=1.8 ce=120f ctest=0.3p ileak=0
 .csparam ctest={ctest}
 .csparam supply={vdd}
 
@@ -30,6 +30,7 @@ cstray vg   0  1.6p
 cload  out  0  2p
 
 xchannel vdd vss vg out cmp code0 code1 code2 code3 vref channel
+.include channel_start.inc
 
 .control
 

@@ -129,22 +129,32 @@ plan (finding L2 there).
        carries at ss and 85 °C. The kit gives the lvt input pair a white
        noise factor of 1.4 to 1.6, so the pair alone gives about 3.0
        nV/√Hz at 85 °C.
-     - None yet. A 1.15 mA tail would bring the pair to the budget, but
-       the supply row at the fast corner cannot carry it with a
-       constant-gm reference. With 3.6 nV/√Hz the budget's root sum is
-       72 fA/√Hz against the 80 fA/√Hz limit.
-     - Row noise_500k (delivery step 6). The sizer predicts A0's noise
-       within 5 % of ngspice (tests/amplifier.test).
+     - The pair is thermal-noise bound and the stage behind it added a
+       third of the noise power, so the folding current is doubled to
+       80 µA per side, which halves that third for 80 µA of supply. With
+       C_VG outside A0 at 2.6 to 3.4 pF the pair's gm/ID no longer rises
+       with its width, so the pair is matched to 1.2 pF rather than 1.6 pF.
+       A0 in the TIA configuration gives 50 fA/√Hz at slow and the largest
+       C_VG (bench/tia_noise.sp).
+     - Row tia_noise at every corner; row noise_500k (delivery step 6).
+       The sizer's noise in the TIA configuration within 15 % of the bench
+       at every corner (tests/amplifier.test).
    * - R10
      - medium
      - The pMOS sources of the folded cascode sit at 0.2 V of V_SD, where
        their g_ds is a quarter of the cascode's g_m, so a fifth of the
        signal current of stage 2 is lost at the folding node. A GBW
        predicted with g_ds at 0.9 V was 35 % high.
-     - The gm/ID tables carry gm/g_ds at 0.2 V (column gm_gds_lo), and the
-       sizer takes the folding node's share from it. The mirror and
-       folding-node poles are part of the loop model.
-     - GBW within 20 % of ngspice at tt (tests/amplifier.test).
+     - The gm/ID tables carry gm/g_ds on a V_DS axis from 0.1 to 1.35 V,
+       five points of it in the knee from 0.15 to 0.35 V, and the sizer
+       takes every stage's g_ds at its own V_DS. The node voltages come
+       from an ngspice operating point of A0 at the corner, because the
+       cascode's body effect moves the sources' V_SD by about 40 mV and the
+       tables hold none. A GBW with the 0.2 V column alone erred 23 % at
+       slow and 34 % at fast; it now errs 3 to 12 % at every corner.
+     - gm and GBW of A0, OA_1 and OA_2 within 20 % and C_in within 10 % at
+       every corner (tests/amplifier.test, tests/aux.test), with both
+       columns in netlist/report.txt.
    * - R11
      - medium
      - ngspice drops the temperature coefficient of res_xhigh_po, whose

@@ -43,7 +43,7 @@ namespace eval sweep {
     variable vds_low 0.2
 
     # V_DS axis of the id_w_vdsN and gm_gds_vdsN columns, N in mV
-    variable vds_axis {0.1 0.2 0.45 0.9 1.35}
+    variable vds_axis {0.1 0.15 0.2 0.25 0.3 0.35 0.45 0.6 0.9 1.35}
 
     # The white floor is the least drain-current noise at 1 MHz to 10 GHz,
     # one point a decade. In strong inversion the 1/f part reaches 1 GHz

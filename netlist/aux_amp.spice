@@ -6,8 +6,19 @@
 
 * reference and sinks
 XB0   IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
-XT    T     IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=4
-XM7   OUT   IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=6
+XT    T     TG    VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=4
+XM7   OUT   TG    VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=6
+
+* Filter of the sinks' gate. The tail's noise moves the common source, and
+* the gate capacitance of the VREF_F-side input passes it to VREF_F, which
+* A0 also takes.
+XRF1  IBIAS VDD   TF1   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20
+XRF2  TF1   VDD   TF2   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20
+XRF3  TF2   VDD   TF3   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20
+XRF4  TF3   VDD   TF4   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20
+XRF5  TF4   VDD   TF5   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20
+XRF6  TF5   VDD   TG    VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20
+XCT   VSS   TG    VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=4
 
 * input pair and mirror load
 XM1   A     INN   T   VSS sky130_fd_pr__nfet_01v8_lvt w=363.71 l=1 nf=37
@@ -26,8 +37,19 @@ XCC   C     OUT   sky130_fd_pr__cap_mim_m3_1 w=22.05 l=22.05 m=4
 
 * reference and sinks
 XB0   IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
-XT    T     IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=8
-XM7   OUT   IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=10
+XT    T     TG    VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=8
+XM7   OUT   TG    VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=10
+
+* Filter of the sinks' gate. The tail's noise moves the common source, and
+* the gate capacitance of the VREF_F-side input passes it to VREF_F, which
+* A0 also takes.
+XRF1  IBIAS VDD   TF1   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20
+XRF2  TF1   VDD   TF2   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20
+XRF3  TF2   VDD   TF3   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20
+XRF4  TF3   VDD   TF4   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20
+XRF5  TF4   VDD   TF5   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20
+XRF6  TF5   VDD   TG    VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20
+XCT   VSS   TG    VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=4
 
 * input pair and mirror load
 XM1   A     INN   T   VSS sky130_fd_pr__nfet_01v8_lvt w=268.65 l=1 nf=27

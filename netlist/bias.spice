@@ -60,10 +60,11 @@ XNK1  K1    K1    VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 XNS2  VC    K2    KS    VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=19
 XNS1  KS    K1    VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=19
 
-* Power-on pulse. It is timed from the start of the reference, so it
-* covers supply ramps up to about 30 us.
+* Power-on pulse, which holds VREF_F on VREF until A0 and the servo have
+* settled. It is timed from the start of the reference, so it covers supply
+* ramps up to a few tens of us.
 XPT   PT    VL    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=2
-XCT   PT    VSS   sky130_fd_pr__cap_mim_m3_1 w=14.89 l=14.89
+XCT   PT    VSS   sky130_fd_pr__cap_mim_m3_1 w=23.62 l=23.62 m=2
 XI1P  POR   PT    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 XI1N  POR   PT    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
 XI2P  PORB  POR   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1

@@ -15,11 +15,11 @@ amp.nf_fold              5
 amp.l_fold               0.5
 amp.m_tail1              80
 amp.m_tail2              16
-amp.m_source             10
-amp.m_cascode            2
+amp.m_source             12
+amp.m_cascode            4
 amp.m_out                30
-amp.m_float              1
-amp.cm_side              18.53
+amp.m_float              2
+amp.cm_side              21.59
 amp.cf_side              7.60
 amp.n_filter             2
 amp.m_filter             10
@@ -49,6 +49,8 @@ aux2.m_out               10
 aux2.l_zero              14.20
 aux2.cc_side             24.54
 aux2.cc_m                6
+aux.n_filter             6
+aux.m_filter             4
 bias.l_ref               2
 bias.m_n1                2
 bias.m_n2                16
@@ -67,7 +69,8 @@ bias.pr_l                1
 bias.cf_w                10
 bias.cf_m                7
 bias.cg_side             6.32
-bias.ct_side             14.89
+bias.ct_side             23.62
+bias.ct_m                2
 bank.side                3.41
 bank.l_switch            0.15
 bank.w_tg0               7.00

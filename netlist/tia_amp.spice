@@ -35,18 +35,18 @@ XR2   VDD   D2     VSS  sky130_fd_pr__res_high_po w=1.41 l=4.76
 * folded cascode
 XM3   F1    D2    T2    VSS sky130_fd_pr__nfet_01v8_lvt w=45.90 l=0.5 nf=5
 XM4   F2    D1    T2    VSS sky130_fd_pr__nfet_01v8_lvt w=45.90 l=0.5 nf=5
-XM5   F1    VBP   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=10
-XM6   F2    VBP   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=10
-XM7   X1    VBPC  F1    VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=2
-XM8   GP    VBPC  F2    VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=2
-XM9   X1    VBNC  Y1    VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2
-XM10  GN    VBNC  Y2    VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2
-XM11  Y1    X1    VSS   VSS sky130_fd_pr__nfet_01v8 w=8 l=2 m=2
-XM12  Y2    X1    VSS   VSS sky130_fd_pr__nfet_01v8 w=8 l=2 m=2
+XM5   F1    VBP   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=12
+XM6   F2    VBP   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=12
+XM7   X1    VBPC  F1    VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=4
+XM8   GP    VBPC  F2    VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=4
+XM9   X1    VBNC  Y1    VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=4
+XM10  GN    VBNC  Y2    VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=4
+XM11  Y1    X1    VSS   VSS sky130_fd_pr__nfet_01v8 w=8 l=2 m=4
+XM12  Y2    X1    VSS   VSS sky130_fd_pr__nfet_01v8 w=8 l=2 m=4
 
 * class-AB control and its replica stacks
-XMFP  GN    VBPAB GP    VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=1
-XMFN  GP    VBNAB GN    VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=1
+XMFP  GN    VBPAB GP    VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=2
+XMFN  GP    VBNAB GN    VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2
 XPB1  PA    PA    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
 XPB2  VBPAB VBPAB PA    VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
 XNB2  VBNAB VBNAB NA    VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
@@ -57,8 +57,8 @@ XMPO  OUT   GP    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=30
 XMNO  OUT   GN    VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=30
 
 * Miller capacitors and C_F, top plates first
-XCM1  GP    OUT   sky130_fd_pr__cap_mim_m3_1 w=18.53 l=18.53
-XCM2  GN    OUT   sky130_fd_pr__cap_mim_m3_1 w=18.53 l=18.53
+XCM1  GP    OUT   sky130_fd_pr__cap_mim_m3_1 w=21.59 l=21.59
+XCM2  GN    OUT   sky130_fd_pr__cap_mim_m3_1 w=21.59 l=21.59
 XCF   VG    OUT   sky130_fd_pr__cap_mim_m3_1 w=7.60 l=7.60
 
 .ends tia_amp

@@ -108,16 +108,60 @@ proc amplifier::filter_parts {targets corner folder} {
 }
 
 # Segments and capacitor units for the corner frequency and capacitance of
-# the targets at tt
-proc amplifier::filter_size {targets tt folder} {
+# the targets at tt, amp.tail_* for A0 and aux.tail_* for OA_1 and OA_2,
+# whose reference diode is the same unit
+proc amplifier::filter_size {targets tt folder {prefix amp}} {
     variable pi
     set parts [filter_parts $targets $tt $folder]
-    set f_c [targets::positive $targets amp.tail_fc]
-    set c_target [targets::positive $targets amp.tail_c]
+    set f_c [targets::positive $targets $prefix.tail_fc]
+    set c_target [targets::positive $targets $prefix.tail_c]
     set m [expr {max(1, int(round($c_target / [dict get $parts c_unit])))}]
     set c [expr {$m * [dict get $parts c_unit]}]
     set n [expr {max(1, int(round(1.0 / (2.0 * $pi * $f_c * $c * [dict get $parts r_seg]))))}]
     list $n $m
+}
+
+# Node voltages of A0 at a corner from an ngspice operating point, with
+# IBIAS at scale times the reference and the inputs at VDD/2. The tables
+# hold no body effect, which moves the cascode's V_SG and with it the
+# sources' V_SD by tens of mV, where their g_ds changes fast.
+proc amplifier::voltages {targets sizes corner scale folder} {
+    variable measured
+    set key [list voltages [dict get $corner name] $scale [file normalize $folder]]
+    if {[info exists measured($key)]} {
+        return $measured($key)
+    }
+    set amp [dict filter $sizes key amp.*]
+    if {[dict get $amp amp.cm_side] <= 0} {
+        dict set amp amp.cm_side 10
+    }
+    set vdd [dict get $corner vdd]
+    set lines [list "A0 operating point at [dict get $corner name]" {*}[spice::model_lines $corner] \
+        ".temp [dict get $corner temp]" [netlist $amp] \
+        "vdd vdd 0 $vdd" "vref vref 0 [expr {$vdd / 2.0}]" \
+        "iref vdd ibias dc [expr {$scale * [targets::positive $targets amp.i_ref]}]" \
+        "rfb out vg 1g" "xamp vg vref out ibias vdd 0 tia_amp" \
+        .control op "let v_d1 = v(xamp.d1)" "let v_t1 = v(xamp.t1)" "let v_f1 = v(xamp.f1)" "let v_t2 = v(xamp.t2)" \
+        "print v_d1 v_t1 v_f1 v_t2" .endc .end]
+    set run [file join $folder op_[dict get $corner name]_[format %.4f $scale]]
+    set measured($key) [spice::values [spice::run $run op [join $lines \n]] {v_d1 v_t1 v_f1 v_t2}]
+}
+
+# Netlist lines of a tail-gate filter from IBIAS to TG
+proc amplifier::filter_lines {n_filter m_filter} {
+    variable filter_r
+    variable filter_c
+    set prefix sky130_fd_pr__
+    lassign $filter_r rd rw rl
+    lassign $filter_c cd cw cl
+    set lines {}
+    for {set i 1} {$i <= $n_filter} {incr i} {
+        set from [expr {$i == 1 ? "IBIAS" : "TF[expr {$i - 1}]"}]
+        set to [expr {$i == $n_filter ? "TG" : "TF$i"}]
+        lappend lines [format "%-5s %-5s VDD   %-5s VSS %s" XRF$i $from $to "$prefix$rd w=$rw l=$rl"]
+    }
+    lappend lines "XCT   VSS   TG    VSS   VSS $prefix$cd w=$cw l=$cl m=$m_filter"
+    join $lines \n
 }
 
 #------------------------------------------------------------------------------
@@ -220,7 +264,7 @@ proc amplifier::size {targets tt folder} {
     dict set sizes amp.m_filter $m_filter
 
     # Miller capacitors from the target GBW, split between GP and GN
-    set model [stages $targets $sizes tt_27 nom nom]
+    set model [stages $targets $sizes tt_27 nom nom 1.0 [dict get $tt vdd] [voltages $targets $sizes $tt 1.0 $folder]]
     set c_m [expr {[dict get $model a1] * [dict get $model gm2_eff] / (2.0 * $pi * $gbw)}]
     dict set sizes amp.cm_side [format %.2f [kit::mim_side [expr {$c_m / 2.0}]]]
     return $sizes
@@ -233,8 +277,10 @@ proc amplifier::size {targets tt folder} {
 # Small-signal figures of the three stages from the tables of one device
 # corner, with the load resistors and MIM capacitors at their own corners.
 # Every current follows the reference, which scale multiplies, because the
-# bias cell's output moves over the corners.
-proc amplifier::stages {targets sizes corner res cap {scale 1.0}} {
+# bias cell's output moves over the corners. Output conductances are taken
+# at each device's own V_DS: from the node voltages of an operating point
+# where one is given (see amplifier::voltages), else from the tables' V_GS.
+proc amplifier::stages {targets sizes corner res cap {scale 1.0} {vdd 1.8} {voltages {}}} {
     variable pi
     variable k
     variable p_unit
@@ -256,11 +302,18 @@ proc amplifier::stages {targets sizes corner res cap {scale 1.0}} {
     set plvt [dict get $tables pfet_01v8_lvt]
     set temp [dict get {tt_27 27 ss_85 85 ff_85 85 ss_0 0} $corner]
 
-    # stage 1
+    # stage 1, the common source below VREF_F by the pair's V_GS
     set r_load [res_high_po $w_load $l_load $res]
     set id_w1 [expr {$i_pair / $w_pair}]
     set gm1 [expr {[gmid::at_id_w $lvt $l_pair $id_w1 gm_id] * $i_pair}]
-    set gds1 [expr {$gm1 / [gmid::at_id_w $lvt $l_pair $id_w1 gm_gds]}]
+    if {[dict size $voltages] > 0} {
+        set v_d1 [dict get $voltages v_d1]
+        set v_t1 [dict get $voltages v_t1]
+    } else {
+        set v_d1 [expr {$vdd - $i_pair * $r_load}]
+        set v_t1 [expr {$vdd / 2.0 - [gmid::at_id_w $lvt $l_pair $id_w1 vgs_v]}]
+    }
+    set gds1 [expr {$gm1 / [gmid::gm_gds_at $lvt $l_pair $id_w1 [expr {$v_d1 - $v_t1}]]}]
     set r_out1 [expr {1.0 / (1.0 / $r_load + $gds1)}]
     set a1 [expr {$gm1 * $r_out1}]
     set cgd1 [expr {$w_pair * [gmid::at_id_w $lvt $l_pair $id_w1 cgd_w]}]
@@ -268,17 +321,28 @@ proc amplifier::stages {targets sizes corner res cap {scale 1.0}} {
         + [gmid::at_id_w $lvt $l_pair $id_w1 cgd_w] * (1.0 + $a1 / 2.0) \
         + [gmid::at_id_w $lvt $l_pair $id_w1 cgb_w])}]
 
-    # stage 2, with the share of the signal current that the cascode takes
-    # from the folding node
+    # Stage 2, with the share of the signal current that the cascode takes
+    # from the folding node. The cascode's gate sits a diode's V_SG (XPC,
+    # a sixth of a unit at i_ref) below VDD, so the sources' V_SD is that
+    # V_SG less the cascode's own.
     set id_w2 [expr {$i_fold / $w_fold}]
     set gm2 [expr {[gmid::at_id_w $lvt $l_fold $id_w2 gm_id] * $i_fold}]
     lassign $p_unit - pu_w pu_l
     set id_w_source [expr {($i_fold + $i_cascode) / ($m_source * $pu_w)}]
     set gm_source [expr {[gmid::at_id_w $plvt $pu_l $id_w_source gm_id] * ($i_fold + $i_cascode)}]
-    set gds_source [expr {$gm_source / [gmid::at_id_w $plvt $pu_l $id_w_source gm_gds_lo]}]
     set id_w_cascode [expr {$i_cascode / ($m_cascode * $pu_w)}]
     set gm_cascode [expr {[gmid::at_id_w $plvt $pu_l $id_w_cascode gm_id] * $i_cascode}]
-    set share [expr {$gm_cascode / ($gm_cascode + $gds_source)}]
+    if {[dict size $voltages] > 0} {
+        set v_sd_source [expr {$vdd - [dict get $voltages v_f1]}]
+        set v_ds_fold [expr {[dict get $voltages v_f1] - [dict get $voltages v_t2]}]
+    } else {
+        set v_sd_source [expr {[gmid::at_id_w $plvt $pu_l [expr {6.0 * $i_ref / $pu_w}] vgs_v] \
+            - [gmid::at_id_w $plvt $pu_l $id_w_cascode vgs_v]}]
+        set v_ds_fold [expr {$vdd - $v_sd_source - ($v_d1 - [gmid::at_id_w $lvt $l_fold $id_w2 vgs_v])}]
+    }
+    set gds_source [expr {$gm_source / [gmid::gm_gds_at $plvt $pu_l $id_w_source $v_sd_source]}]
+    set gds_fold [expr {$gm2 / [gmid::gm_gds_at $lvt $l_fold $id_w2 $v_ds_fold]}]
+    set share [expr {$gm_cascode / ($gm_cascode + $gds_source + $gds_fold)}]
     set gm2_eff [expr {$gm2 * $share}]
 
     # node capacitances
@@ -313,6 +377,7 @@ proc amplifier::stages {targets sizes corner res cap {scale 1.0}} {
 
     # input noise: pair, loads and stage 2 referred through A1
     set results [dict create a1 $a1 gm1 $gm1 gm2 $gm2 gm2_eff $gm2_eff share $share c_in $c_in \
+        v_sd_source $v_sd_source v_ds_fold $v_ds_fold v_ds_pair [expr {$v_d1 - $v_t1}] \
         c_m $c_m c_f $c_feedback r_load $r_load p1 $p1 p_out $pole_out p_mirror $p_mirror p_fold $p_fold \
         gbw $gbw gm_out $gm_out]
     set kt4 [expr {4.0 * $k * ($temp + 273.15)}]
@@ -389,7 +454,8 @@ proc amplifier::tia_noise {targets sizes corner c_ext folder} {
     set table_corner [dict get $corner process]_[format %g $temp]
     set bias [bias::predict $targets $sizes $corner]
     set scale [expr {[dict get $bias i_a0] / [targets::positive $targets amp.i_ref]}]
-    set model [stages $targets $sizes $table_corner [dict get $corner res] [dict get $corner cap] $scale]
+    set model [stages $targets $sizes $table_corner [dict get $corner res] [dict get $corner cap] $scale \
+        [dict get $corner vdd] [voltages $targets $sizes $corner $scale $folder]]
     set tables [tables $table_corner]
     set lvt  [dict get $tables nfet_01v8_lvt]
     set nfet [dict get $tables [lindex $n_unit 0]]
@@ -464,6 +530,28 @@ proc amplifier::tia_noise {targets sizes corner c_ext folder} {
     return $result
 }
 
+# Closed-loop -3 dB bandwidth of the TIA, where |T / (1 + T)| falls to
+# 1/sqrt(2) of its low-frequency value, with T the loop gain of tia_loop
+proc amplifier::tia_bandwidth {model c_vg} {
+    variable pi
+    set beta [expr {[dict get $model c_f] / ($c_vg + [dict get $model c_f])}]
+    set low 1e3
+    set high 1e10
+    for {set step 0} {$step < 80} {incr step} {
+        set f [expr {sqrt($low * $high)}]
+        lassign [loop_gain $model $beta $f] magnitude lag
+        set phase [expr {-$pi / 2.0 - $lag}]
+        set re [expr {$magnitude * cos($phase)}]
+        set im [expr {$magnitude * sin($phase)}]
+        if {$magnitude / hypot(1.0 + $re, $im) > sqrt(0.5)} {
+            set low $f
+        } else {
+            set high $f
+        }
+    }
+    expr {sqrt($low * $high)}
+}
+
 proc amplifier::supply {targets sizes} {
     foreach name {i_ref i_pair i_fold i_cascode i_out} {
         set $name [targets::positive $targets amp.$name]
@@ -527,16 +615,7 @@ proc amplifier::netlist {sizes} {
     set fold "${prefix}nfet_01v8_lvt w=$w_fold l=$l_fold nf=$nf_fold"
     set load "${prefix}res_high_po w=$w_load l=$l_load"
     set miller "${prefix}cap_mim_m3_1 w=$cm_side l=$cm_side"
-    lassign $filter_r rd rw rl
-    lassign $filter_c cd cw cl
-    set filter {}
-    for {set i 1} {$i <= $n_filter} {incr i} {
-        set from [expr {$i == 1 ? "IBIAS" : "TF[expr {$i - 1}]"}]
-        set to [expr {$i == $n_filter ? "TG" : "TF$i"}]
-        lappend filter [format "%-5s %-5s VDD   %-5s VSS %s" XRF$i $from $to "$prefix$rd w=$rw l=$rl"]
-    }
-    lappend filter "XCT   VSS   TG    VSS   VSS $prefix$cd w=$cw l=$cl m=$m_filter"
-    set filter [join $filter \n]
+    set filter [filter_lines $n_filter $m_filter]
 
     return [string trimleft [subst {
 *==============================================================================

@@ -8,6 +8,9 @@ namespace eval aux {
 
     # reference diode and sinks, 10 uA each
     variable n_unit {nfet_01v8 2 1}
+
+    # tail unit, the sink's W/L on sixteen times its area for less 1/f noise
+    variable t_unit {nfet_01v8 8 4}
 }
 
 #------------------------------------------------------------------------------
@@ -148,9 +151,10 @@ proc aux::size {targets variant} {
 # Predictions
 #------------------------------------------------------------------------------
 
-proc aux::predict {targets sizes variant corner res cap} {
+proc aux::predict {targets sizes variant corner res cap {vdd 1.8}} {
     variable pi
     variable k
+    variable n_unit
     dict for {name value} $sizes {
         if {[string match $variant.* $name]} {
             set [string range $name [string length $variant.] end] $value
@@ -161,7 +165,18 @@ proc aux::predict {targets sizes variant corner res cap} {
     set c_load [targets::positive $targets $variant.c_load]
     set lvt  [gmid::load [file join $::sizer_root gmid tables nfet_01v8_lvt.$corner.txt]]
     set plvt [gmid::load [file join $::sizer_root gmid tables pfet_01v8_lvt.$corner.txt]]
+    set nfet [gmid::load [file join $::sizer_root gmid tables [lindex $n_unit 0].$corner.txt]]
     set temp [dict get {tt_27 27 ss_85 85 ff_85 85 ss_0 0} $corner]
+
+    # The tail sits at the pair's common source, below its diode's V_DS,
+    # so it carries less than its share of the reference.
+    lassign $n_unit - nu_w nu_l
+    set i_ref [targets::positive $targets aux.i_ref]
+    set id_w_unit [expr {$i_ref / $nu_w}]
+    set v_diode [gmid::at_id_w $nfet $nu_l $id_w_unit vgs_v]
+    set v_tail [expr {$vdd / 2.0 - [gmid::at_id_w $lvt $l_pair [expr {$i_pair / $w_pair}] vgs_v]}]
+    set i_pair [expr {$i_pair * (1.0 + ($v_tail - $v_diode) * [gmid::at_id_w $nfet $nu_l $id_w_unit gm_id] \
+        / [gmid::gm_gds_at $nfet $nu_l $id_w_unit [expr {max($v_tail, 0.1)}]])}]
 
     set id_w1 [expr {$i_pair / $w_pair}]
     set id_w3 [expr {$i_pair / $w_mirror}]
@@ -210,6 +225,7 @@ proc aux::predict {targets sizes variant corner res cap} {
 
 proc aux::subcircuit {sizes variant name} {
     variable n_unit
+    variable t_unit
     dict for {key value} $sizes {
         if {[string match $variant.* $key]} {
             set [string range $key [string length $variant.] end] $value
@@ -218,16 +234,25 @@ proc aux::subcircuit {sizes variant name} {
     set prefix sky130_fd_pr__
     lassign $n_unit nu nu_w nu_l
     set nu "$prefix$nu w=$nu_w l=$nu_l"
+    lassign $t_unit tu tu_w tu_l
+    set tu "$prefix$tu w=$tu_w l=$tu_l"
     set pair "${prefix}nfet_01v8_lvt w=$w_pair l=$l_pair nf=$nf_pair"
     set mirror "${prefix}pfet_01v8_lvt w=$w_mirror l=$l_mirror"
     set drive "${prefix}pfet_01v8_lvt w=$w_drive l=$l_drive nf=$nf_drive"
+
+    set filter [amplifier::filter_lines [dict get $sizes aux.n_filter] [dict get $sizes aux.m_filter]]
 
     return [subst {.subckt $name INP INN OUT IBIAS VDD VSS
 
 * reference and sinks
 XB0   IBIAS IBIAS VSS VSS $nu
-XT    T     IBIAS VSS VSS $nu m=$m_tail
-XM7   OUT   IBIAS VSS VSS $nu m=$m_out
+XT    T     TG    VSS VSS $tu m=$m_tail
+XM7   OUT   TG    VSS VSS $nu m=$m_out
+
+* Filter of the sinks' gate. The tail's noise moves the common source, and
+* the gate capacitance of the VREF_F-side input passes it to VREF_F, which
+* A0 also takes.
+$filter
 
 * input pair and mirror load
 XM1   A     INN   T   VSS $pair

@@ -375,7 +375,7 @@ proc bias::predict {targets sizes corner {body_tc 0}} {
 
     # power-on pulse, ending near VDD/2 on the timing capacitor
     lassign [kit::mim [dict get $corner cap]] ca dw
-    set t_por [expr {$ca * pow($ct_side + $dw, 2) * $vdd / 2.0 / ($m_por * $i_unit)}]
+    set t_por [expr {$ct_m * $ca * pow($ct_side + $dw, 2) * $vdd / 2.0 / ($m_por * $i_unit)}]
 
     # VREF_F filter, both pseudo-resistor devices at zero bias
     set g_pr [expr {2.0 * $pr_w * [at_gate [dict get $tables nfet_01v8_lvt] $pr_l 0 gch_w]}]
@@ -489,7 +489,8 @@ proc bias::size {targets} {
         bias.cf_w     $w_core \
         bias.cf_m     $cf_m \
         bias.cg_side  [format %.2f [expr {sqrt($c_vga / $c_inv)}]] \
-        bias.ct_side  0]
+        bias.ct_side  0 \
+        bias.ct_m     1]
 
     # reference resistor for the output current at tt
     set low  [res_xhigh_po $w_res 0.6]
@@ -532,7 +533,9 @@ proc bias::size {targets} {
 
     # timing capacitor of the power-on pulse
     set c_t [expr {$t_por * $m_por * [dict get $replica i_unit] / ($vdd / 2.0)}]
-    dict set sizes bias.ct_side [format %.2f [kit::mim_side $c_t]]
+    lassign [kit::mim_units $c_t] ct_side ct_m
+    dict set sizes bias.ct_side $ct_side
+    dict set sizes bias.ct_m $ct_m
     return $sizes
 }
 
@@ -635,10 +638,11 @@ XNK1  K1    K1    VSS   VSS $card(n_low)
 XNS2  VC    K2    KS    VSS $card(n_low) m=[expr {$m_x + 1}]
 XNS1  KS    K1    VSS   VSS $card(n_low) m=[expr {$m_x + 1}]
 
-* Power-on pulse. It is timed from the start of the reference, so it
-* covers supply ramps up to about 30 us.
+* Power-on pulse, which holds VREF_F on VREF until A0 and the servo have
+* settled. It is timed from the start of the reference, so it covers supply
+* ramps up to a few tens of us.
 XPT   PT    VL    VDD   VDD $card(p_low) m=$m_por
-XCT   PT    VSS   ${prefix}cap_mim_m3_1 w=$ct_side l=$ct_side
+XCT   PT    VSS   ${prefix}cap_mim_m3_1 w=$ct_side l=$ct_side m=$ct_m
 XI1P  POR   PT    VDD   VDD $card(inv_p)
 XI1N  POR   PT    VSS   VSS $card(inv_n)
 XI2P  PORB  POR   VDD   VDD $card(inv_p)

@@ -123,7 +123,7 @@ proc servo::offset_sigma {sigma1 sigma2 ratio} {
 # its res corner, R_pr from the pseudo-resistor's gm/ID at the corner, R(M_a)
 # from the bias cell, C_F, C_RA and the MIM scale at the cap corner, and the
 # poles of the TIA at the largest C_VG, of OA_2 and of C_RA across M_a.
-proc servo::corner_parts {targets sizes corner gm_id c_ext} {
+proc servo::corner_parts {targets sizes corner gm_id c_ext folder} {
     variable pi
     set temp [dict get $corner temp]
     set res [dict get $corner res]
@@ -133,7 +133,8 @@ proc servo::corner_parts {targets sizes corner gm_id c_ext} {
 
     set bias [bias::predict $targets $sizes $corner]
     set scale [expr {[dict get $bias i_a0] / [targets::positive $targets amp.i_ref]}]
-    set amp [amplifier::stages $targets $sizes $table_corner $res $cap $scale]
+    set amp [amplifier::stages $targets $sizes $table_corner $res $cap $scale [dict get $corner vdd] \
+        [amplifier::voltages $targets $sizes $corner $scale $folder]]
     set tia [amplifier::tia_loop $amp [expr {$c_ext + [dict get $amp c_in]}]]
     set oa2 [aux::predict $targets $sizes aux2 $table_corner $res $cap]
 

@@ -7,7 +7,7 @@ package require Tcl 8.6
 
 set here [file dirname [file normalize [info script]]]
 set ::sizer_root [file dirname $here]
-foreach part {targets spice kit gmid servo pseudo_resistor amplifier aux bias bank} {
+foreach part {targets spice kit gmid compare servo pseudo_resistor amplifier aux bias bank} {
     source [file join $here $part.tcl]
 }
 
@@ -46,14 +46,15 @@ proc sizer::report_text {targets pr} {
     join $lines \n
 }
 
-# A0 predictions at the typical and slow corners
-proc sizer::amplifier_report {targets sizes} {
+# A0 predictions at every corner, with IBIAS at the reference as in the
+# open-loop bench and the stages' V_DS from an operating point
+proc sizer::amplifier_report {targets sizes corners folder} {
     lassign [c_ext_bounds $targets $sizes] c_other_min c_other_max
     set lines [list "# TIA amplifier A0, predictions" \
-        [format "# %-22s %-12s %-12s %s" figure tt slow unit]]
+        [format "# %-22s %-10s %-10s %-10s %-10s %s" figure {*}[dict keys $corners] unit]]
     set columns {}
-    foreach {corner res cap} {tt_27 nom nom ss_85 high low} {
-        set model [amplifier::stages $targets $sizes $corner $res $cap]
+    dict for {name corner} $corners {
+        set model [corner_model $targets $sizes $corner $folder]
         set c_in [dict get $model c_in]
         set low  [amplifier::tia_loop $model [expr {$c_other_min + $c_in}]]
         set high [amplifier::tia_loop $model [expr {$c_other_max + $c_in}]]
@@ -63,6 +64,7 @@ proc sizer::amplifier_report {targets sizes} {
             c_in_pf         [expr {$c_in * 1e12}] \
             c_m_pf          [expr {[dict get $model c_m] * 1e12}] \
             gm_fold_ms      [expr {[dict get $model gm2_eff] * 1e3}] \
+            v_sd_source_v   [dict get $model v_sd_source] \
             gbw_mhz         [expr {[dict get $model gbw] / 1e6}] \
             p1_mhz          [expr {[dict get $model p1] / 1e6}] \
             p_out_mhz       [expr {[dict get $model p_out] / 1e6}] \
@@ -75,12 +77,63 @@ proc sizer::amplifier_report {targets sizes} {
             en_100k_nv      [expr {[dict get $model en_100k] * 1e9}] \
             en_500k_nv      [expr {[dict get $model en_500k] * 1e9}]]
     }
-    set units {mS - pF pF mS MHz MHz MHz MHz MHz MHz deg MHz deg nV/rtHz nV/rtHz}
-    foreach {name typical} [lindex $columns 0] {name slow} [lindex $columns 1] unit $units {
-        lappend lines [format "  %-22s %-12.4g %-12.4g %s" $name $typical $slow $unit]
+    set units {mS - pF pF mS V MHz MHz MHz MHz MHz MHz deg MHz deg nV/rtHz nV/rtHz}
+    set index 0
+    foreach unit $units {
+        set row [list [lindex [lindex $columns 0] [expr {2 * $index}]]]
+        foreach column $columns {
+            lappend row [lindex $column [expr {2 * $index + 1}]]
+        }
+        lappend lines [format "  %-22s %-10.4g %-10.4g %-10.4g %-10.4g %s" {*}$row $unit]
+        incr index
     }
-    lappend lines [format "  %-22s %-12.4g %-12s %s" supply_ma [expr {[amplifier::supply $targets $sizes] * 1e3}] - mA]
-    lappend lines [format "  %-22s %-12.0f %-12s %s" area_um2 [amplifier::area $sizes] - um2]
+    lappend lines [format "  %-22s %-10.4g %-10s %-10s %-10s %s" supply_ma [expr {[amplifier::supply $targets $sizes] * 1e3}] - - - mA]
+    lappend lines [format "  %-22s %-10.0f %-10s %-10s %-10s %s" area_um2 [amplifier::area $sizes] - - - um2]
+    join $lines \n
+}
+
+# A0's model at a corner of the specification, IBIAS at the reference
+proc sizer::corner_model {targets sizes corner folder} {
+    set table_corner [dict get $corner process]_[format %g [dict get $corner temp]]
+    amplifier::stages $targets $sizes $table_corner [dict get $corner res] [dict get $corner cap] 1.0 \
+        [dict get $corner vdd] [amplifier::voltages $targets $sizes $corner 1.0 $folder]
+}
+
+# Predictions against ngspice at every corner: gm, GBW and C_in of A0 and
+# GBW of OA_1 and OA_2. The simulated figures come from the open-loop and
+# input-capacitance benches, run here on the netlists being written.
+proc sizer::prediction_report {targets sizes corners texts folder} {
+    file mkdir [file join $folder netlist]
+    foreach name {tia_amp aux_amp} {
+        set handle [open [file join $folder netlist $name.spice] w]
+        puts $handle [dict get $texts $name.spice]
+        close $handle
+    }
+    set tia [file join $folder netlist tia_amp.spice]
+    set aux [file join $folder netlist aux_amp.spice]
+    set lines [list "# predictions against ngspice at every corner; ngspice runs bench/tia_open.sp," \
+        "# bench/tia_cin.sp and bench/aux_open.sp at the corner on these netlists, IBIAS" \
+        "# of every amplifier at its 10 uA reference; error is predicted over simulated less 1" \
+        [format "# %-8s %-14s %-12s %-12s %s" corner figure predicted ngspice error]]
+    dict for {name corner} $corners {
+        set run [file join $folder $name]
+        set open [spice::values [spice::bench bench/tia_open.sp [list $tia] $corner [file join $run tia_open]] {gm_pair gbw_hz}]
+        set cin [spice::values [spice::bench bench/tia_cin.sp [list $tia] $corner [file join $run tia_cin]] c_vg_pf]
+        set oas [spice::values [spice::bench bench/aux_open.sp [list $aux] $corner [file join $run aux_open]] {gbw_oa1 gbw_oa2}]
+        set model [corner_model $targets $sizes $corner [file join $folder op]]
+        set table_corner [dict get $corner process]_[format %g [dict get $corner temp]]
+        set oa1 [aux::predict $targets $sizes aux1 $table_corner [dict get $corner res] [dict get $corner cap] [dict get $corner vdd]]
+        set oa2 [aux::predict $targets $sizes aux2 $table_corner [dict get $corner res] [dict get $corner cap] [dict get $corner vdd]]
+        foreach {figure predicted simulated scale} [list \
+            a0_gm_ms    [dict get $model gm1] [dict get $open gm_pair] 1e3 \
+            a0_gbw_mhz  [dict get $model gbw] [dict get $open gbw_hz] 1e-6 \
+            a0_cin_pf   [expr {[dict get $model c_in] + [dict get $model c_f]}] [expr {[dict get $cin c_vg_pf] * 1e-12}] 1e12 \
+            oa1_gbw_mhz [dict get $oa1 gbw] [dict get $oas gbw_oa1] 1e-6 \
+            oa2_gbw_mhz [dict get $oa2 gbw] [dict get $oas gbw_oa2] 1e-6] {
+            lappend lines [format "  %-8s %-14s %-12.4g %-12.4g %+.3f" $name $figure [expr {$predicted * $scale}] \
+                [expr {$simulated * $scale}] [compare::error_of $predicted $simulated]]
+        }
+    }
     join $lines \n
 }
 
@@ -120,13 +173,20 @@ proc sizer::c_ext_bounds {targets sizes} {
 
 # OA_1 and OA_2 predictions at the typical and slow corners, and the ripple
 # that OA_1 leaves on RA over the stimulus band
-proc sizer::aux_report {targets sizes} {
+proc sizer::aux_report {targets sizes corners} {
+    set heads {}
+    foreach variant {oa1 oa2} {
+        foreach name [dict keys $corners] {
+            lappend heads ${variant}_$name
+        }
+    }
     set lines [list "# auxiliary amplifiers OA_1 (aux_amp_oa1) and OA_2 (aux_amp_oa2), predictions" \
-        [format "# %-16s %-11s %-11s %-11s %-11s %s" figure oa1_tt oa1_slow oa2_tt oa2_slow unit]]
+        [format "# %-16s %s unit" figure [join [lmap head $heads {format %-10s $head}] " "]]]
     set columns {}
     foreach variant {aux1 aux2} {
-        foreach {corner res cap} {tt_27 nom nom ss_85 high low} {
-            set model [aux::predict $targets $sizes $variant $corner $res $cap]
+        dict for {name corner} $corners {
+            set table_corner [dict get $corner process]_[format %g [dict get $corner temp]]
+            set model [aux::predict $targets $sizes $variant $table_corner [dict get $corner res] [dict get $corner cap] [dict get $corner vdd]]
             lappend columns [list \
                 gm_pair_us     [expr {[dict get $model gm1] * 1e6}] \
                 c_c_pf         [expr {[dict get $model c_c] * 1e12}] \
@@ -141,8 +201,14 @@ proc sizer::aux_report {targets sizes} {
         }
     }
     set units {uS pF MHz MHz MHz deg nV/rtHz mV pF uA}
-    foreach {name a} [lindex $columns 0] {- b} [lindex $columns 1] {- c} [lindex $columns 2] {- d} [lindex $columns 3] unit $units {
-        lappend lines [format "  %-16s %-11.4g %-11.4g %-11.4g %-11.4g %s" $name $a $b $c $d $unit]
+    set index 0
+    foreach unit $units {
+        set row [list [lindex [lindex $columns 0] [expr {2 * $index}]]]
+        foreach column $columns {
+            lappend row [format %-10.4g [lindex $column [expr {2 * $index + 1}]]]
+        }
+        lappend lines [format "  %-16s %s %s" [lindex $row 0] [join [lrange $row 1 end] " "] $unit]
+        incr index
     }
 
     # ripple on RA at R(M_a) = R1/4 and R1/2
@@ -215,18 +281,45 @@ proc sizer::bias_report {targets sizes} {
 }
 
 #------------------------------------------------------------------------------
+# Channel
+#------------------------------------------------------------------------------
+
+proc sizer::channel_netlist {} {
+    string trimleft {
+*==============================================================================
+* channel.spice   readout channel of the cells, written by the sizer
+*==============================================================================
+
+.subckt channel VDD VSS VG OUT CMP CODE0 CODE1 CODE2 CODE3 VREF
+
+* references and bias currents
+XBIAS  VDD VSS VREF VREF_F IB_A0 IB_OA1 IB_OA2 VGA bias
+
+* TIA with C_F, and the servo's path from OUT back to VG
+XAMP   VG VREF_F OUT IB_A0 VDD VSS tia_amp
+XSERVO OUT VINT VREF_F VGA IB_OA1 IB_OA2 VDD VSS servo
+XPR    VINT VG VDD VSS pseudo_resistor
+
+* compensation bank on VG, driven from CMP
+XBANK  VG CMP CODE0 CODE1 CODE2 CODE3 VDD VSS comp_bank
+
+.ends channel
+}
+}
+
+#------------------------------------------------------------------------------
 # Servo
 #------------------------------------------------------------------------------
 
 # loop parts at every corner, with the largest C_VG on the TIA
-proc sizer::servo_parts {targets sizes corners gm_id} {
+proc sizer::servo_parts {targets sizes corners gm_id folder} {
     set c_max [lindex [c_ext_bounds $targets $sizes] 1]
     set parts [dict create]
     dict for {name corner} $corners {
         if {![dict exists $gm_id $name]} {
             error "the pseudo-resistor sweep has no gm/ID at corner $name"
         }
-        dict set parts $name [servo::corner_parts $targets $sizes $corner [dict get $gm_id $name] $c_max]
+        dict set parts $name [servo::corner_parts $targets $sizes $corner [dict get $gm_id $name] $c_max $folder]
     }
     return $parts
 }
@@ -349,7 +442,9 @@ proc sizer::main {argv} {
         pseudo_resistor.nf   1]
 
     set amp [amplifier::size $targets [spice::corner $corners tt] [file join $run_folder amplifier]]
-    set aux [dict merge [aux::size $targets aux1] [aux::size $targets aux2]]
+    lassign [amplifier::filter_size $targets [spice::corner $corners tt] [file join $run_folder amplifier] aux] n_filter m_filter
+    set aux [dict merge [aux::size $targets aux1] [aux::size $targets aux2] \
+        [dict create aux.n_filter $n_filter aux.m_filter $m_filter]]
     set bias [bias::size $targets]
     lassign [kit::mim_units [targets::positive $targets servo.c_ra]] cra_side cra_m
     set bank [bank::size $targets $corners [file join $run_folder bank]]
@@ -360,7 +455,7 @@ proc sizer::main {argv} {
         servo.cz_side 0 servo.cz_m 1]]
 
     # servo, with C_Z drawn as one square in the pseudo-resistor cell
-    set parts [servo_parts $targets $sizes $corners [dict get $pr gm_id]]
+    set parts [servo_parts $targets $sizes $corners [dict get $pr gm_id] [file join $run_folder amplifier]]
     set sizes [dict merge $sizes [servo::size $targets $parts]]
     if {[dict get $sizes servo.cz_m] != 1} {
         error "C_Z needs [dict get $sizes servo.cz_m] MIM units, and the pseudo-resistor cell draws one"
@@ -368,20 +463,26 @@ proc sizer::main {argv} {
     set cz_side [dict get $sizes servo.cz_side]
     dict set sizes pseudo_resistor.cz_w $cz_side
     dict set sizes pseudo_resistor.cz_l $cz_side
-    set parts [servo_parts $targets $sizes $corners [dict get $pr gm_id]]
+    set parts [servo_parts $targets $sizes $corners [dict get $pr gm_id] [file join $run_folder amplifier]]
 
+    set texts [dict create \
+        tia_amp.spice [amplifier::netlist $amp] \
+        aux_amp.spice [aux::netlist $aux]]
     write_all $output [dict create \
         sizes.tcl             [sizes_text $sizes] \
         pseudo_resistor.spice [pseudo_resistor::netlist $width $length $cz_side] \
-        tia_amp.spice         [amplifier::netlist $amp] \
-        aux_amp.spice         [aux::netlist $aux] \
+        tia_amp.spice         [dict get $texts tia_amp.spice] \
+        aux_amp.spice         [dict get $texts aux_amp.spice] \
         bias.spice            [bias::netlist $bias] \
         servo.spice           [servo::netlist $sizes] \
         comp_bank.spice       [bank::netlist [dict get $bank sizes]] \
+        channel.spice         [channel_netlist] \
         report.txt            [join [list [report_text $targets $pr] [servo_report $targets $sizes $corners $parts [file join $run_folder servo]] \
-                                  [amplifier_report $targets $sizes] \
+                                  [amplifier_report $targets $sizes $corners [file join $run_folder amplifier]] \
                                   [tia_noise_report $targets $sizes $corners [file join $run_folder amplifier]] \
-                                  [aux_report $targets $aux] [bias_report $targets $sizes] [bank::report $bank]] \n\n]]
+                                  [aux_report $targets $sizes $corners] \
+                                  [prediction_report $targets $sizes $corners $texts [file join $run_folder predictions]] \
+                                  [bias_report $targets $sizes] [bank::report $bank]] \n\n]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

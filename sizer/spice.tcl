@@ -220,8 +220,22 @@ proc spice::bench {deck netlists corner folder {params {}} {seed 0}} {
     set handle [open $deck r]
     set lines [split [read $handle] \n]
     close $handle
+    # $ROOT is the project's folder, as in sign-off, and includes of the
+    # project's own files are read from the deck's folder
+    if {![info exists ::sizer_root]} {
+        error "spice::bench needs the sizer's root folder for \$ROOT"
+    }
+    set root $::sizer_root
     set body {}
     foreach line [lrange $lines 1 end] {
+        set line [regsub -all {\$ROOT\y|\$\{ROOT\}} $line [string map {\\ \\\\ & \\&} $root]]
+        if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> name] && [file pathtype $name] eq "relative"} {
+            set path [file join [file dirname $deck] $name]
+            if {![file isfile $path]} {
+                error "$deck includes $name, which does not exist"
+            }
+            set line ".include [file normalize $path]"
+        }
         if {[string tolower [string trim $line]] ne ".end"} {
             lappend body $line
         }

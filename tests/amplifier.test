@@ -8,7 +8,7 @@ set folder  [scratch amplifier]
 set targets [targets::read sizer/targets/channel.txt]
 set sizes   [dict filter [committed_sizes] key amp.*]
 set tt      [spice::corner [spice::corners signoff/channel.limits.toml] tt]
-set model   [amplifier::stages $targets $sizes tt_27 nom nom]
+set model   [amplifier::stages $targets $sizes tt_27 nom nom 1.0 1.8 [amplifier::voltages $targets $sizes $tt 1.0 [file join $folder op]]]
 
 #------------------------------------------------------------------------------
 # Agreement rule
@@ -35,26 +35,52 @@ test amplifier-1.5 {a zero simulation is refused} -body {
 } -returnCodes error -match glob -result {*zero*}
 
 #------------------------------------------------------------------------------
-# Against ngspice at tt
+# Against ngspice at every corner
 #------------------------------------------------------------------------------
 
-set open [spice::values [spice::bench bench/tia_open.sp netlist/tia_amp.spice $tt [file join $folder open]] \
-    {gm_pair gbw_hz en_500k}]
+set corners [spice::corners signoff/channel.limits.toml]
+set open_runs {}
+dict for {name corner} $corners {
+    set run [file join $folder open_$name]
+    set open [spice::values [spice::bench bench/tia_open.sp netlist/tia_amp.spice $corner $run] {gm_pair gbw_hz en_500k}]
+    set cin [spice::values [spice::bench bench/tia_cin.sp netlist/tia_amp.spice $corner [file join $folder cin_$name]] c_vg_pf]
+    set table_corner [dict get $corner process]_[format %g [dict get $corner temp]]
+    set corner_model [amplifier::stages $targets $sizes $table_corner [dict get $corner res] [dict get $corner cap] 1.0 \
+        [dict get $corner vdd] [amplifier::voltages $targets $sizes $corner 1.0 [file join $folder op]]]
+    dict set open_runs $name [list $corner_model [dict merge $open $cin]]
+}
+set open [lindex [dict get $open_runs tt] 1]
 
-test amplifier-2.1 {gm of the input pair within 20 %} -body {
-    compare::agrees [dict get $model gm1] [dict get $open gm_pair] 0.2
-} -result 1
+# figures of the model and the benches that miss by more than the tolerance
+proc open_misses {figure bench tolerance {scale 1.0}} {
+    set misses {}
+    dict for {name run} $::open_runs {
+        lassign $run model values
+        set predicted [expr {[dict get $model $figure] * $scale}]
+        if {![compare::agrees $predicted [dict get $values $bench] $tolerance]} {
+            lappend misses "$name: [format %.4g $predicted] against [dict get $values $bench]"
+        }
+    }
+    return $misses
+}
 
-test amplifier-2.2 {GBW within 20 %} -body {
-    compare::agrees [dict get $model gbw] [dict get $open gbw_hz] 0.2
-} -result 1
+test amplifier-2.1 {gm of the input pair within 20 % at every corner} -body {
+    open_misses gm1 gm_pair 0.2
+} -result {}
 
-# The Miller part C_gd A1/2 is about 0.6 pF of the 1.5 pF, so 10 % catches
-# its loss as well as a factor of 2. C_F is in both figures.
-test amplifier-2.3 {input capacitance with C_F within 10 %} -body {
-    set cin [spice::values [spice::bench bench/tia_cin.sp netlist/tia_amp.spice $tt [file join $folder cin]] c_vg_pf]
-    compare::agrees [expr {([dict get $model c_in] + [dict get $model c_f]) * 1e12}] [dict get $cin c_vg_pf] 0.1
-} -result 1
+test amplifier-2.2 {GBW within 20 % at every corner} -body {
+    open_misses gbw gbw_hz 0.2
+} -result {}
+
+# The Miller part C_gd A1/2 is a third of C_in, so 10 % catches its loss as
+# well as a factor of 2. C_F is in both figures.
+test amplifier-2.3 {input capacitance with C_F within 10 % at every corner} -body {
+    dict for {name run} $open_runs {
+        lassign $run model values
+        dict set open_runs $name [list [dict set model c_total [expr {[dict get $model c_in] + [dict get $model c_f]}]] $values]
+    }
+    open_misses c_total c_vg_pf 0.1 1e12
+} -result {}
 
 test amplifier-2.4 {input noise at 500 kHz within 15 %} -body {
     compare::agrees [dict get $model en_500k] [dict get $open en_500k] 0.15
@@ -147,7 +173,10 @@ test amplifier-4.6 {the failing case meets 80 fA at 500 kHz} -body {
     expr {[dict get [ideal_case netlist/tia_amp.spice [file join $folder ideal]] in_500k_fa] <= 80}
 } -result 1
 
-test amplifier-4.7 {without the tail-gate filter the case is 184 fA again, led by the diode} -body {
+# The case gave 184 fA on the netlist it was found on. A0 has changed since,
+# so without the filter it must still fail the 80 fA row by far, led by the
+# reference diode.
+test amplifier-4.7 {without the tail-gate filter the case fails again, led by the diode} -body {
     set copy [file join $folder unfiltered]
     file mkdir $copy/netlist
     file copy -force netlist/tia_amp.spice $copy/netlist
@@ -155,7 +184,7 @@ test amplifier-4.7 {without the tail-gate filter the case is 184 fA again, led b
     set run [file join $folder ideal_unfiltered]
     set values [ideal_case $copy/netlist/tia_amp.spice $run]
     set top [lindex [noise_split::devices [noise_split::read_raw [file join $run tia_noise.raw]]] 0]
-    list [near [dict get $values in_500k_fa] 184 0.05] [lindex $top 0]
+    list [expr {[dict get $values in_500k_fa] > 120}] [lindex $top 0]
 } -result {1 xamp.xb0}
 
 #------------------------------------------------------------------------------
@@ -171,7 +200,7 @@ test amplifier-3.2 {a bench that does not exist is refused} -body {
 } -returnCodes error -match glob -result {*does not exist*}
 
 test amplifier-3.3 {a current that is no multiple of the reference is refused} -body {
-    set text [string map {"amp.i_fold     40e-6" "amp.i_fold     45e-6"} [read_file sizer/targets/channel.txt]]
+    set text [string map {"amp.i_fold     80e-6" "amp.i_fold     85e-6"} [read_file sizer/targets/channel.txt]]
     amplifier::size [targets::read [write_file [file join $folder odd.txt] $text]] $tt [file join $folder odd]
 } -returnCodes error -match glob -result {amp.i_fold must be a whole multiple*}
 

@@ -39,21 +39,37 @@ test aux-1.4 {the capacitor across M_a holds the ripple at 8.1 mV by hand} -body
 } -result 8.1
 
 #------------------------------------------------------------------------------
-# Against ngspice at tt
+# Against ngspice at every corner
 #------------------------------------------------------------------------------
 
-set open [spice::values [spice::bench bench/aux_open.sp netlist/aux_amp.spice $tt [file join $folder open]] \
-    {gbw_oa1 gbw_oa2 en_500k_oa2}]
+set open_runs {}
+dict for {name corner} [spice::corners signoff/channel.limits.toml] {
+    dict set open_runs $name [list $corner [spice::values [spice::bench bench/aux_open.sp netlist/aux_amp.spice $corner \
+        [file join $folder open_$name]] {gbw_oa1 gbw_oa2 en_500k_oa2}]]
+}
+set open [lindex [dict get $open_runs tt] 1]
 
-test aux-2.1 {GBW of OA_1 within 20 %, and a prediction 20.1 % off fails} -body {
-    set predicted [dict get [aux::predict $targets $sizes aux1 tt_27 nom nom] gbw]
-    set simulated [dict get $open gbw_oa1]
-    list [compare::agrees $predicted $simulated 0.2] [compare::agrees [expr {$simulated * 1.201}] $simulated 0.2]
-} -result {1 0}
+proc gbw_misses {variant bench tolerance} {
+    set misses {}
+    dict for {name run} $::open_runs {
+        lassign $run corner values
+        set table_corner [dict get $corner process]_[format %g [dict get $corner temp]]
+        set predicted [dict get [aux::predict $::targets $::sizes $variant $table_corner [dict get $corner res] \
+            [dict get $corner cap] [dict get $corner vdd]] gbw]
+        if {![compare::agrees $predicted [dict get $values $bench] $tolerance]} {
+            lappend misses "$name: [format %.4g $predicted] against [dict get $values $bench]"
+        }
+    }
+    return $misses
+}
 
-test aux-2.2 {GBW of OA_2 within 20 %} -body {
-    compare::agrees [dict get [aux::predict $targets $sizes aux2 tt_27 nom nom] gbw] [dict get $open gbw_oa2] 0.2
-} -result 1
+test aux-2.1 {GBW of OA_1 within 20 % at every corner} -body {
+    gbw_misses aux1 gbw_oa1 0.2
+} -result {}
+
+test aux-2.2 {GBW of OA_2 within 20 % at every corner} -body {
+    gbw_misses aux2 gbw_oa2 0.2
+} -result {}
 
 test aux-2.3 {input noise of OA_2 at 500 kHz within 15 %} -body {
     compare::agrees [dict get [aux::predict $targets $sizes aux2 tt_27 nom nom] en_500k] [dict get $open en_500k_oa2] 0.15

@@ -56,7 +56,7 @@ test gmid-1.7 {every committed table loads, answers at gm/ID = 10 and holds the 
                 lappend failed $message
             }
         }
-        if {[gmid::vds_axis $table] ne {100 200 450 900 1350}} {
+        if {[gmid::vds_axis $table] ne {100 150 200 250 300 350 450 600 900 1350}} {
             lappend failed "$path: V_DS axis [gmid::vds_axis $table]"
         }
     }

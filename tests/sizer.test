@@ -75,10 +75,10 @@ test sizer-3.1 {the committed netlist, sizes and report equal a rebuild} -body {
     set out [file join $folder rebuild]
     file mkdir $out
     exec tclsh sizer/size.tcl sizer/targets/channel.txt signoff/channel.limits.toml $out [file join $folder run]
-    lmap name {sizes.tcl pseudo_resistor.spice tia_amp.spice aux_amp.spice bias.spice servo.spice comp_bank.spice report.txt} {
+    lmap name {sizes.tcl pseudo_resistor.spice tia_amp.spice aux_amp.spice bias.spice servo.spice comp_bank.spice channel.spice report.txt} {
         expr {[read_file [file join $out $name]] eq [read_file [file join netlist $name]] ? "same" : "$name differs"}
     }
-} -result {same same same same same same same same}
+} -result {same same same same same same same same same}
 
 test sizer-3.2 {a missing target file fails and writes nothing} -body {
     set out [file join $folder missing]

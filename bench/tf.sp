@@ -1,0 +1,49 @@
+Channel transfer function
+*==============================================================================
+* tf.sp   TIA transfer function through a test capacitor
+*==============================================================================
+
+* C_E of 30 fF with the bank at code 1, and 300 fF with every group set,
+* the largest load on VG
+.param vdd=1.8 ileak=0 ctest=0.3p
+.csparam supply={vdd}
+
+* supplies and code
+vdd   vdd   0 {vdd}
+vss   vss   0 0
+vc0   code0 0 {vdd}
+vc1   code1 0 0
+vc2   code2 0 0
+vc3   code3 0 0
+
+* test capacitor, electrode, stray, leakage and load
+vtest test 0  dc 0 ac 1
+ctest test vg {ctest}
+vcmp  cmp  0  dc 0
+celec cmp  vg 30f
+cstr  vg   0  1.6p
+ileak 0    vg dc {ileak}
+cload out  0  2p
+
+xchannel vdd vss vg out cmp code0 code1 code2 code3 vref channel
+.include channel_start.inc
+
+.control
+foreach case 1 2
+  if $case = 2
+    alter celec 300f
+    alter vc1 dc = $&supply
+    alter vc2 dc = $&supply
+    alter vc3 dc = $&supply
+  end
+  ac dec 50 100k 300meg
+  let gain = mag(v(out))
+  meas ac mid find gain at=1meg
+  meas ac top max gain
+  let half = mid / sqrt(2)
+  meas ac bw_hz when gain=$&half fall=last
+  let peaking_db = 20 * log10(top / mid)
+  print peaking_db
+end
+.endc
+.end

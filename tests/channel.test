@@ -1,0 +1,133 @@
+#==============================================================================
+# channel.test   channel benches against hand figures
+#==============================================================================
+
+source [file join [pwd] tests common.tcl]
+source [file join [pwd] bench noise_split.tcl]
+
+set folder   [scratch channel]
+set targets  [targets::read sizer/targets/channel.txt]
+set sizes    [committed_sizes]
+set corners  [spice::corners signoff/channel.limits.toml]
+set tt       [spice::corner $corners tt]
+set netlists [lmap cell {channel tia_amp bias servo aux_amp pseudo_resistor comp_bank} {file join netlist $cell.spice}]
+set q        1.602176634e-19
+
+proc bench_values {deck corner run params names {cells {}}} {
+    if {$cells eq ""} {
+        set cells $::netlists
+    }
+    set log [spice::bench $deck $cells $corner [file join $::folder $run] $params]
+    set found [dict create]
+    foreach name $names {
+        set values {}
+        foreach {- value} [regexp -all -inline -line "^$name\\s+=\\s+(\\S+)" $log] {
+            lappend values $value
+        }
+        if {[llength $values] == 0} {
+            error "the bench printed no $name"
+        }
+        dict set found $name $values
+    }
+    return $found
+}
+
+#------------------------------------------------------------------------------
+# Noise at tt against the three main sources by hand
+#------------------------------------------------------------------------------
+
+# At 500 kHz, C_E of 300 fF and every bank group set: the pseudo-resistor's
+# shot noise at 4 nA times the kit's ratio, A0's input noise times w C_VG
+# and OA_2's times w C_Z, in root sum. M_b and the rest add a little, so
+# 25 % holds the sum and still catches a factor of 2 in any of the three.
+test channel-1.1 {noise at 500 kHz within 25 % of the three sources by hand} -body {
+    set bench [lindex [dict get [bench_values bench/noise.sp $tt noise {ileak 4e-9} in_500k_fa] in_500k_fa] end]
+    set w [expr {2.0 * acos(-1) * 5e5}]
+    set pr [spice::values [spice::bench bench/pseudo_resistor.sp netlist/pseudo_resistor.spice $tt [file join $folder pr]] in_p4]
+    set open [spice::values [spice::bench bench/tia_open.sp netlist/tia_amp.spice $tt [file join $folder open]] en_500k]
+    set aux [spice::values [spice::bench bench/aux_open.sp netlist/aux_amp.spice $tt [file join $folder aux]] en_500k_oa2]
+    set model [sizer::corner_model $targets $sizes $tt [file join $folder op]]
+    lassign [sizer::c_ext_bounds $targets $sizes] - c_max
+    set c_vg [expr {$c_max - [targets::number $targets amp.c_wiring] + [dict get $model c_in] + [dict get $model c_f]}]
+    set c_z [expr {[dict get $sizes servo.cz_m] * [amplifier::mim [dict get $sizes servo.cz_side]]}]
+    set hand [expr {sqrt(pow([dict get $pr in_p4], 2) + pow([dict get $open en_500k] * $w * $c_vg, 2) \
+        + pow([dict get $aux en_500k_oa2] * $w * $c_z, 2))}]
+    compare::agrees $hand [expr {$bench * 1e-15}] 0.25
+} -result 1
+
+#------------------------------------------------------------------------------
+# Bandwidth at tt against the sizer's loop
+#------------------------------------------------------------------------------
+
+# C_E of 30 fF at code 1: stray, C_E, C_Z and one bank unit on top of the
+# bank's own switches, without the wiring estimate that the bench leaves out
+test channel-2.1 {bandwidth within 25 % of the sizer's closed loop, and above beta GBW} -body {
+    set bench [lindex [dict get [bench_values bench/tf.sp $tt tf {ileak 0} bw_hz] bw_hz] 0]
+    set model [sizer::corner_model $targets $sizes $tt [file join $folder op]]
+    lassign [sizer::c_ext_bounds $targets $sizes] c_min
+    set c_ext [expr {$c_min - [targets::number $targets amp.c_wiring] + [bank::unit [bank::mim_corners] nom [dict get $sizes bank.side]]}]
+    set c_vg [expr {$c_ext + [dict get $model c_in]}]
+    set beta_gbw [expr {[dict get $model c_f] / ($c_vg + [dict get $model c_f]) * [dict get $model gbw]}]
+    list [compare::agrees [amplifier::tia_bandwidth $model $c_vg] $bench 0.25] [expr {$bench > $beta_gbw}]
+} -result {1 1}
+
+#------------------------------------------------------------------------------
+# Recovery after a code change against a hand estimate
+#------------------------------------------------------------------------------
+
+# Code 0 to 15 moves every top plate from VSS to VG, so the charge of the
+# whole bank at VDD/2 lands on VG and OUT saturates. The servo takes it back
+# through C_Z: OUT at its rail drives VDD/2 over R1, a current N times less
+# slews VINT on C1 until C_Z has carried the charge, and the loop then
+# settles from the rail to 10 mV with its own crossover. 50 % still
+# catches a lost factor of 2 in either part.
+test channel-4.1 {recovery at tt within 50 % of the slew and settling by hand} -body {
+    foreach library {code_register iq_divider} {
+        if {![file isfile build/digital/$library.so]} {
+            error "build/digital/$library.so is missing; make digital builds it"
+        }
+    }
+    set bench [lindex [dict get [bench_values bench/cosim.sp $tt cosim {} recovery_us] recovery_us] 0]
+    set vdd [dict get $tt vdd]
+    set mim [bank::mim_corners]
+    set charge [expr {15 * [bank::unit $mim nom [dict get $sizes bank.side]] * $vdd / 2.0}]
+    set c_z [expr {[dict get $sizes servo.cz_m] * [amplifier::mim [dict get $sizes servo.cz_side]]}]
+    set c1 [expr {[dict get $sizes servo.c1_m] * [amplifier::mim [dict get $sizes servo.c1_side]]}]
+    set slew [expr {$vdd / 2.0 / [targets::positive $targets servo.r1] / [dict get $sizes servo.n] / $c1}]
+    regexp -line {^  tt +\S+ +\S+ +\S+ +\S+ +\S+ +(\S+) } [read_file netlist/report.txt] -> f_c_khz
+    set hand [expr {$charge / $c_z / $slew + log($vdd / 2.0 / 0.01) / (2.0 * acos(-1) * $f_c_khz * 1e3)}]
+    compare::agrees [expr {$hand * 1e6}] $bench 0.5
+} -result 1
+
+#------------------------------------------------------------------------------
+# Listed misses
+#------------------------------------------------------------------------------
+
+# The power-on pulse is timed from the start of the reference, so a slow
+# supply ramp releases VREF_F before A0 has settled, and the filter then
+# needs milliseconds to seconds to restore it.
+listed_miss channel-3.1 "start-up after a 1 ms supply ramp at the slow corner" {
+    set slow [spice::corner $::corners slow]
+    set values [bench_values bench/startup.sp $slow startup_1ms {ileak 4e-9 tramp 1m tstop 3m} {settle_us vref_f_end_mv}]
+    set settle [lindex [dict get $values settle_us] 0]
+    list [expr {$settle <= 200}] [format "settles %.0f us after the ramp, VREF_F %.1f mV off VREF at 3 ms" \
+        $settle [lindex [dict get $values vref_f_end_mv] 0]]
+}
+
+# Halving the input pair lowers C_VG more than it lowers gm, so the
+# bandwidth rises and the row can't catch the fault.
+listed_miss channel-3.2 "input-pair W halved fails the bandwidth row at the cold corner" {
+    set copy [file join $::folder half]
+    file mkdir $copy
+    file copy -force netlist $copy
+    exec patch -p1 -d $copy -i [file normalize tests/faults/pair_w_half.patch]
+    set cells [lmap cell {channel tia_amp bias servo aux_amp pseudo_resistor comp_bank} {file join $copy netlist $cell.spice}]
+    set cold [spice::corner $::corners cold]
+    set values [bench_values bench/tf.sp $cold half {ileak 0} bw_hz $cells]
+    set whole [bench_values bench/tf.sp $cold whole {ileak 0} bw_hz]
+    set half_bw [tcl::mathfunc::min {*}[dict get $values bw_hz]]
+    set whole_bw [tcl::mathfunc::min {*}[dict get $whole bw_hz]]
+    list [expr {$half_bw < 10e6}] [format "%.1f MHz with the fault against %.1f MHz without" [expr {$half_bw / 1e6}] [expr {$whole_bw / 1e6}]]
+}
+
+cleanupTests
