@@ -32,12 +32,18 @@ xr1b n1  n2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=18.23
 xr1c n2  n3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=18.23
 xr1d n3  rs vss sky130_fd_pr__res_xhigh_po w=0.69 l=18.23
 
+* A copy of the reference resistor on the same voltage carries the
+* reference current. It must match bias.w_res and bias.l_rref.
+eref rcopy 0  xbias.nr 0 1
+vrr  rcopy rc 0
+xrr  rc    0  vss sky130_fd_pr__res_xhigh_po w=0.69 l=6.36
+
 .control
 op
 let ia0_ua     = i(va0) * 1e6
 let ioa1_ua    = i(vo1) * 1e6
 let ioa2_ua    = i(vo2) * 1e6
-let iref_ua    = @m.xbias.xp1.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
+let iref_ua    = i(vrr) * 1e6
 let idd_ua     = -i(vdd) * 1e6
 let idd_own_ua = idd_ua - ia0_ua - ioa1_ua - ioa2_ua
 let vref       = v(vref)

@@ -23,13 +23,19 @@ cl   out  0   2p
 
 xamp vg vref out ibias vdd vss tia_amp
 
+* test current into D1, driven in a run of its own
+iinj 0 xamp.d1 dc 0 ac 0
+
 .control
 op
 let idd_ma = -i(vdd) * 1e3
-let gm_pair = @m.xamp.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
-print idd_ma gm_pair
+print idd_ma
+
 
 ac dec 20 1k 3g
+let d1_gain = mag(v(xamp.d1) / v(vg))
+meas ac d1_per_vg find d1_gain at=1k
+set d1_per_vg_v = "$&d1_per_vg"
 let gain = mag(v(out) / v(vg))
 let stage1 = mag((v(xamp.d2) - v(xamp.d1)) / v(vg))
 meas ac a0_db find vdb(out) at=1k
@@ -51,5 +57,13 @@ setplot noise1
 let en_100k = inoise_spectrum[0]
 let en_500k = inoise_spectrum[1]
 print en_100k en_500k
+
+* gm of the pair from node voltages alone: VG moves D1 by gm/2 times the
+* impedance at D1, which a test current into D1 reads with VG held
+alter vin ac = 0
+alter iinj ac = 1
+ac lin 1 1k 1k
+let gm_pair = 2 * $d1_per_vg_v / mag(v(xamp.d1))
+print gm_pair
 .endc
 .end

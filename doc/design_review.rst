@@ -98,8 +98,9 @@ open-loop bench of A0 (bench/tia_open.sp) at tt and at the slow corner,
 R11 to R13 from the bias cell's benches (bench/bias_op.sp,
 bench/bias_startup.sp) and a lone res_xhigh_po swept over temperature, and
 R14 from a noise case of A0 closed through C_F with the pseudo-resistor
-(tests/cases/tia_noise_ideal.sp), and R15 from the second review of the
-plan (finding L2 there).
+(tests/cases/tia_noise_ideal.sp), R15 and R18 from the second review of
+the plan (findings L2 and L3 there), and R16 and R17 from the channel's
+noise and start-up benches (bench/noise.sp, bench/startup.sp).
 
 .. list-table::
    :header-rows: 1
@@ -174,9 +175,12 @@ plan (finding L2 there).
      - The power-on pulse is timed from the start of the reference, so it
        covers supply ramps up to about 30 µs. After a 100 µs ramp VREF_F
        is still 110 mV low 3 ms later.
-     - None. The specification's ramp is 10 µs, and the datasheet will
-       state the longest ramp covered.
-     - Row bias_startup at the four corners with the 10 µs ramp.
+     - The pulse now holds VREF_F on VREF for about 100 µs (R17), which
+       covers supply ramps up to 50 µs at every corner, and the datasheet
+       states that ramp. A 1 ms ramp still leaves VREF_F 60 mV low at the
+       slow corner, so the case stays listed.
+     - Rows startup and startup_ramp (50 µs) at the four corners; the 1 ms
+       case in tests/channel.test, a listed miss.
    * - R13
      - low
      - VGA is driven weakly, about 6 MOhm at DC with a corner near 90 kHz
@@ -221,6 +225,43 @@ plan (finding L2 there).
      - The sizer's σ and each OA's weight against 30 mismatch samples of
        the loop at DC (tests/servo.test); rows aux_offset_oa1 and
        aux_offset_oa2; 30 samples of the loop bench give σ = 2.48 mV.
+   * - R16
+     - high
+     - The tail path of R14 holds in OA_1 and OA_2 as well. Their tails move
+       their common source, and the gate capacitance of the VREF_F-side
+       input passes the movement to VREF_F, which A0 amplifies by its noise
+       gain. The wide pairs of R15 made it worse: the channel gave 102 to
+       139 fA/√Hz at 500 kHz, with each OA's reference diode near
+       50 fA/√Hz.
+     - The sinks of both OAs take their gate through the same filter as
+       A0's tail, and the OA tail unit is 8/4 µm, the sink's W/L on sixteen
+       times its area. The channel gives 61 to 74 fA/√Hz over the corners.
+     - Row noise_500k at every corner with its split by device
+       (bench/noise.sp); the hand sum of tests/channel.test.
+   * - R17
+     - high
+     - The power-on short of VREF_F opened at 20 to 22 µs, while OUT was
+       still at a rail. A0's common source then pulled VREF_F down through
+       the gate capacitance of its VREF_F-side input, and only the filter
+       could restore it: VREF_F was 59 mV low at 400 µs at the slow corner,
+       and OUT with it. This is the second review's finding L5.
+     - The pulse is lengthened to about 100 µs at tt (70 to 100 µs over
+       the corners), after A0 and the servo have settled. OUT settles 70 to
+       128 µs after the 10 µs ramp. The startup bench takes its settled
+       value from the operating point at the final supply.
+     - Rows startup and startup_ramp at every corner (bench/startup.sp).
+   * - R18
+     - high
+     - The bank's switches pass VG at mid-supply, weakest at 1.62 V, ss and
+       0 °C, and the quadrature term ω R_on C_on failed the residual row at
+       10 MHz (second review, L3). Sized for ω R C ≤ 0.02, the switches put
+       70 fF on VG with every group clear and 280 fF more with every group
+       set, where the plan carried 150 fF.
+     - The sizer takes the bank's own capacitance on VG, from ngspice, into
+       its C_VG bounds. A0's stage 2 takes twice the current and the pair
+       is matched to 1.2 pF to keep the noise within the row (R9).
+     - Row residual at 100 kHz, 500 kHz and 10 MHz over the 16 codes; row
+       tia_noise at the largest C_VG.
 
 3. Cases of the second review
 =============================

@@ -26,6 +26,12 @@ The table lists the cells built so far.
 | bias | netlist/bias.spice | not yet | bench/bias_op.sp, bench/bias_startup.sp, bench/supply.sp |
 | servo | netlist/servo.spice | not yet | bench/loop.sp |
 | comp_bank | netlist/comp_bank.spice | not yet | bench/residual.sp, on the channel netlist |
+| channel | netlist/channel.spice | not yet | bench/tf.sp, bench/noise.sp, bench/offset.sp, bench/offset_carrier.sp, bench/op.sp, bench/startup.sp, bench/residual.sp, bench/cosim.sp |
+
+The channel instantiates the cells and nothing else, and the binding rows of
+the specification are held on it. Its benches share one start of the
+operating point, bench/channel_start.inc, because the servo closes the
+channel's only DC path and ngspice can otherwise land on a false one.
 
 The digital control is written in Verilog in digital/: the compensation
 code register and the I/Q clock divider, described in doc/digital.rst. Each
