@@ -410,20 +410,37 @@ proc amplifier::loop_gain {model beta f} {
     list $magnitude $lag
 }
 
-proc amplifier::tia_loop {model c_vg} {
+# Loop gain T at f, or the closed loop T / (1 + T), in magnitude
+proc amplifier::response {model beta f kind} {
     variable pi
-    set beta [expr {[dict get $model c_f] / ($c_vg + [dict get $model c_f])}]
+    lassign [loop_gain $model $beta $f] magnitude lag
+    if {$kind eq "open"} {
+        return $magnitude
+    }
+    set phase [expr {-$pi / 2.0 - $lag}]
+    expr {$magnitude / hypot(1.0 + $magnitude * cos($phase), $magnitude * sin($phase))}
+}
+
+# Frequency where a response falls through a level, by bisection on a log
+# scale from 1 kHz to 10 GHz
+proc amplifier::falls_to {model beta kind level} {
     set low 1e3
     set high 1e10
     for {set step 0} {$step < 80} {incr step} {
         set f [expr {sqrt($low * $high)}]
-        if {[lindex [loop_gain $model $beta $f] 0] > 1.0} {
+        if {[response $model $beta $f $kind] > $level} {
             set low $f
         } else {
             set high $f
         }
     }
-    set f_c [expr {sqrt($low * $high)}]
+    expr {sqrt($low * $high)}
+}
+
+proc amplifier::tia_loop {model c_vg} {
+    variable pi
+    set beta [expr {[dict get $model c_f] / ($c_vg + [dict get $model c_f])}]
+    set f_c [falls_to $model $beta open 1.0]
     set pm [expr {90.0 - [lindex [loop_gain $model $beta $f_c] 1] * 180.0 / $pi}]
     dict create beta $beta f_c $f_c pm $pm
 }
@@ -533,23 +550,8 @@ proc amplifier::tia_noise {targets sizes corner c_ext folder} {
 # Closed-loop -3 dB bandwidth of the TIA, where |T / (1 + T)| falls to
 # 1/sqrt(2) of its low-frequency value, with T the loop gain of tia_loop
 proc amplifier::tia_bandwidth {model c_vg} {
-    variable pi
     set beta [expr {[dict get $model c_f] / ($c_vg + [dict get $model c_f])}]
-    set low 1e3
-    set high 1e10
-    for {set step 0} {$step < 80} {incr step} {
-        set f [expr {sqrt($low * $high)}]
-        lassign [loop_gain $model $beta $f] magnitude lag
-        set phase [expr {-$pi / 2.0 - $lag}]
-        set re [expr {$magnitude * cos($phase)}]
-        set im [expr {$magnitude * sin($phase)}]
-        if {$magnitude / hypot(1.0 + $re, $im) > sqrt(0.5)} {
-            set low $f
-        } else {
-            set high $f
-        }
-    }
-    expr {sqrt($low * $high)}
+    falls_to $model $beta closed [expr {sqrt(0.5)}]
 }
 
 proc amplifier::supply {targets sizes} {

@@ -402,6 +402,18 @@ proc bias::predict {targets sizes corner {body_tc 0}} {
         tau_filt $tau
 }
 
+# Netlist lines of count equal resistor segments in series from one node to
+# another, the inner nodes named by a prefix, as R1 and its replica are drawn
+proc bias::segments {name from to inner count card} {
+    set lines {}
+    for {set i 1} {$i <= $count} {incr i} {
+        set left [expr {$i == 1 ? $from : "$inner[expr {$i - 1}]"}]
+        set right [expr {$i == $count ? $to : "$inner$i"}]
+        lappend lines [format "%-5s %-5s %-5s VSS       %s" $name$i $left $right $card]
+    }
+    join $lines \n
+}
+
 # MOS capacitance of the VREF_F filter
 proc bias::filter_capacitance {sizes} {
     variable c_inv
@@ -579,13 +591,7 @@ proc bias::netlist {sizes} {
     set divider [join $lines \n]
 
     # R_x in the segments of R1
-    set lines {}
-    for {set i 1} {$i <= $n_r1} {incr i} {
-        set from [expr {$i == 1 ? "VX" : "RX[expr {$i - 1}]"}]
-        set to [expr {$i == $n_r1 ? "VC" : "RX$i"}]
-        lappend lines [format "%-5s %-5s %-5s VSS       %s" XRX$i $from $to "$res l=$l_r1"]
-    }
-    set r_x [join $lines \n]
+    set r_x [segments XRX VX VC RX $n_r1 "$res l=$l_r1"]
 
     return [string trimleft [subst {
 *==============================================================================

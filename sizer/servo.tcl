@@ -231,13 +231,7 @@ proc servo::netlist {sizes} {
     }
     set prefix sky130_fd_pr__
     set unit "${prefix}nfet_01v8_lvt w=$ma_w l=$ma_l"
-    set r1 {}
-    for {set i 1} {$i <= $n_r1} {incr i} {
-        set from [expr {$i == 1 ? "OUT" : "RN[expr {$i - 1}]"}]
-        set to [expr {$i == $n_r1 ? "RA" : "RN$i"}]
-        lappend r1 [format "%-5s %-5s %-5s VSS       %s" XR1$i $from $to "${prefix}res_xhigh_po w=$w_res l=$l_r1"]
-    }
-    set r1 [join $r1 \n]
+    set r1 [bias::segments XR1 OUT RA RN $n_r1 "${prefix}res_xhigh_po w=$w_res l=$l_r1"]
 
     return [string trimleft [subst {
 *==============================================================================
