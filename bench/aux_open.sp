@@ -26,6 +26,14 @@ xoa2  vref inn2 out2 ib2 vdd vss aux_amp_oa2
 
 vin  vin  0 dc 0 ac 1
 
+* Stage-1 outputs, shorted to ground in a run of their own, where the
+* current through the short is the pair's gm times the input. The shorting
+* capacitors are 1e-21 F in the other runs.
+cb1 xoa1.b sb1 1e-21
+vb1 sb1    0   0
+cb2 xoa2.b sb2 1e-21
+vb2 sb2    0   0
+
 .control
 op
 let idd_ua = -i(vdd) * 1e6
@@ -53,5 +61,13 @@ setplot noise1
 let en_100k_oa2 = inoise_spectrum[0]
 let en_500k_oa2 = inoise_spectrum[1]
 print en_100k_oa2 en_500k_oa2
+
+* gm of each pair from the current into its shorted stage-1 output
+alter cb1 1
+alter cb2 1
+ac lin 1 1k 1k
+let gm_pair_oa1 = mag(i(vb1) / v(inn1))
+let gm_pair_oa2 = mag(i(vb2) / v(inn2))
+print gm_pair_oa1 gm_pair_oa2
 .endc
 .end

@@ -5,9 +5,9 @@
 .subckt aux_amp_oa1 INP INN OUT IBIAS VDD VSS
 
 * reference and sinks
-XB0   IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XB0   IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4
 XT    T     TG    VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=4
-XM7   OUT   TG    VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=6
+XM7   OUT   TG    VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=6
 
 * Filter of the sinks' gate. The tail's noise moves the common source, and
 * the gate capacitance of the VREF_F-side input passes it to VREF_F, which
@@ -36,9 +36,9 @@ XCC   C     OUT   sky130_fd_pr__cap_mim_m3_1 w=22.05 l=22.05 m=4
 .subckt aux_amp_oa2 INP INN OUT IBIAS VDD VSS
 
 * reference and sinks
-XB0   IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XB0   IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4
 XT    T     TG    VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=8
-XM7   OUT   TG    VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=10
+XM7   OUT   TG    VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=10
 
 * Filter of the sinks' gate. The tail's noise moves the common source, and
 * the gate capacitance of the VREF_F-side input passes it to VREF_F, which

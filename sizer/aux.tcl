@@ -6,11 +6,9 @@ namespace eval aux {
     variable pi [expr {acos(-1)}]
     variable k  1.380649e-23
 
-    # reference diode and sinks, 10 uA each
-    variable n_unit {nfet_01v8 2 1}
-
-    # tail unit, the sink's W/L on sixteen times its area for less 1/f noise
-    variable t_unit {nfet_01v8 8 4}
+    # Reference diode and sinks, 10 uA each, long for less 1/f noise in the
+    # tail, whose noise reaches VREF_F through the pair
+    variable n_unit {nfet_01v8 8 4}
 }
 
 #------------------------------------------------------------------------------
@@ -225,7 +223,6 @@ proc aux::predict {targets sizes variant corner res cap {vdd 1.8}} {
 
 proc aux::subcircuit {sizes variant name} {
     variable n_unit
-    variable t_unit
     dict for {key value} $sizes {
         if {[string match $variant.* $key]} {
             set [string range $key [string length $variant.] end] $value
@@ -234,8 +231,6 @@ proc aux::subcircuit {sizes variant name} {
     set prefix sky130_fd_pr__
     lassign $n_unit nu nu_w nu_l
     set nu "$prefix$nu w=$nu_w l=$nu_l"
-    lassign $t_unit tu tu_w tu_l
-    set tu "$prefix$tu w=$tu_w l=$tu_l"
     set pair "${prefix}nfet_01v8_lvt w=$w_pair l=$l_pair nf=$nf_pair"
     set mirror "${prefix}pfet_01v8_lvt w=$w_mirror l=$l_mirror"
     set drive "${prefix}pfet_01v8_lvt w=$w_drive l=$l_drive nf=$nf_drive"
@@ -246,7 +241,7 @@ proc aux::subcircuit {sizes variant name} {
 
 * reference and sinks
 XB0   IBIAS IBIAS VSS VSS $nu
-XT    T     TG    VSS VSS $tu m=$m_tail
+XT    T     TG    VSS VSS $nu m=$m_tail
 XM7   OUT   TG    VSS VSS $nu m=$m_out
 
 * Filter of the sinks' gate. The tail's noise moves the common source, and

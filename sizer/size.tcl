@@ -100,7 +100,7 @@ proc sizer::corner_model {targets sizes corner folder} {
 }
 
 # Predictions against ngspice at every corner: gm, GBW and C_in of A0 and
-# GBW of OA_1 and OA_2. The simulated figures come from the open-loop and
+# gm and GBW of OA_1 and OA_2. The simulated figures come from the open-loop and
 # input-capacitance benches, run here on the netlists being written.
 proc sizer::prediction_report {targets sizes corners texts folder} {
     file mkdir [file join $folder netlist]
@@ -119,7 +119,8 @@ proc sizer::prediction_report {targets sizes corners texts folder} {
         set run [file join $folder $name]
         set open [spice::values [spice::bench bench/tia_open.sp [list $tia] $corner [file join $run tia_open]] {gm_pair gbw_hz}]
         set cin [spice::values [spice::bench bench/tia_cin.sp [list $tia] $corner [file join $run tia_cin]] c_vg_pf]
-        set oas [spice::values [spice::bench bench/aux_open.sp [list $aux] $corner [file join $run aux_open]] {gbw_oa1 gbw_oa2}]
+        set oas [spice::values [spice::bench bench/aux_open.sp [list $aux] $corner [file join $run aux_open]] \
+            {gbw_oa1 gbw_oa2 gm_pair_oa1 gm_pair_oa2}]
         set model [corner_model $targets $sizes $corner [file join $folder op]]
         set table_corner [dict get $corner process]_[format %g [dict get $corner temp]]
         set oa1 [aux::predict $targets $sizes aux1 $table_corner [dict get $corner res] [dict get $corner cap] [dict get $corner vdd]]
@@ -128,7 +129,9 @@ proc sizer::prediction_report {targets sizes corners texts folder} {
             a0_gm_ms    [dict get $model gm1] [dict get $open gm_pair] 1e3 \
             a0_gbw_mhz  [dict get $model gbw] [dict get $open gbw_hz] 1e-6 \
             a0_cin_pf   [expr {[dict get $model c_in] + [dict get $model c_f]}] [expr {[dict get $cin c_vg_pf] * 1e-12}] 1e12 \
+            oa1_gm_us   [dict get $oa1 gm1] [dict get $oas gm_pair_oa1] 1e6 \
             oa1_gbw_mhz [dict get $oa1 gbw] [dict get $oas gbw_oa1] 1e-6 \
+            oa2_gm_us   [dict get $oa2 gm1] [dict get $oas gm_pair_oa2] 1e6 \
             oa2_gbw_mhz [dict get $oa2 gbw] [dict get $oas gbw_oa2] 1e-6] {
             lappend lines [format "  %-8s %-14s %-12.4g %-12.4g %+.3f" $name $figure [expr {$predicted * $scale}] \
                 [expr {$simulated * $scale}] [compare::error_of $predicted $simulated]]

@@ -45,17 +45,17 @@ test aux-1.4 {the capacitor across M_a holds the ripple at 8.1 mV by hand} -body
 set open_runs {}
 dict for {name corner} [spice::corners signoff/channel.limits.toml] {
     dict set open_runs $name [list $corner [spice::values [spice::bench bench/aux_open.sp netlist/aux_amp.spice $corner \
-        [file join $folder open_$name]] {gbw_oa1 gbw_oa2 en_500k_oa2}]]
+        [file join $folder open_$name]] {gbw_oa1 gbw_oa2 en_500k_oa2 gm_pair_oa1 gm_pair_oa2}]]
 }
 set open [lindex [dict get $open_runs tt] 1]
 
-proc gbw_misses {variant bench tolerance} {
+proc gbw_misses {variant bench tolerance {figure gbw}} {
     set misses {}
     dict for {name run} $::open_runs {
         lassign $run corner values
         set table_corner [dict get $corner process]_[format %g [dict get $corner temp]]
         set predicted [dict get [aux::predict $::targets $::sizes $variant $table_corner [dict get $corner res] \
-            [dict get $corner cap] [dict get $corner vdd]] gbw]
+            [dict get $corner cap] [dict get $corner vdd]] $figure]
         if {![compare::agrees $predicted [dict get $values $bench] $tolerance]} {
             lappend misses "$name: [format %.4g $predicted] against [dict get $values $bench]"
         }
@@ -69,6 +69,10 @@ test aux-2.1 {GBW of OA_1 within 20 % at every corner} -body {
 
 test aux-2.2 {GBW of OA_2 within 20 % at every corner} -body {
     gbw_misses aux2 gbw_oa2 0.2
+} -result {}
+
+test aux-2.4 {gm of both input pairs within 20 % at every corner} -body {
+    concat [gbw_misses aux1 gm_pair_oa1 0.2 gm1] [gbw_misses aux2 gm_pair_oa2 0.2 gm1]
 } -result {}
 
 test aux-2.3 {input noise of OA_2 at 500 kHz within 15 %} -body {
