@@ -6,7 +6,7 @@ source [file join [pwd] tests common.tcl]
 source [file join [pwd] bench noise_split.tcl]
 
 set folder [scratch noise_split]
-set case   [read_file tests/cases/noise_small.raw]
+set case   [read_file tests/cases/noise_small.txt]
 
 proc rounded {rows} {
     lmap row $rows {
@@ -25,7 +25,7 @@ proc variant {name from to} {
 # Gain 10 at both points. The MOS device gives 3 and 6 fA, the resistor's
 # body and head add to 4 and sqrt(2^2 + 6^2) fA.
 test noise_split-1.1 {each device referred to the input, resistor parts summed} -body {
-    rounded [noise_split::devices [noise_split::read_raw tests/cases/noise_small.raw]]
+    rounded [noise_split::devices [noise_split::read_raw tests/cases/noise_small.txt]]
 } -result {{xa.xr1 4 6.325} {xa.xm1 3 6}}
 
 # The MOS device raised to 7 fA at 500 kHz, with the totals to match
@@ -33,7 +33,7 @@ test noise_split-1.2 {the greatest at the last frequency comes first, either ord
     set raised [variant raised \
         "\t8.717798e-15\n\t6.000000e-14\n\t6.000000e-14\n\t2.000000e-14\n\t2.000000e-14\n\t6.000000e-14\n\t8.717798e-14" \
         "\t9.433981e-15\n\t7.000000e-14\n\t7.000000e-14\n\t2.000000e-14\n\t2.000000e-14\n\t6.000000e-14\n\t9.433981e-14"]
-    list [lmap row [noise_split::devices [noise_split::read_raw tests/cases/noise_small.raw]] {lindex $row 0}] \
+    list [lmap row [noise_split::devices [noise_split::read_raw tests/cases/noise_small.txt]] {lindex $row 0}] \
         [lmap row [noise_split::devices [noise_split::read_raw $raised]] {lindex $row 0}]
 } -result {{xa.xr1 xa.xm1} {xa.xm1 xa.xr1}}
 
