@@ -9,7 +9,7 @@ CONFIG  := signoff/channel.toml
 CELLS   := pseudo_resistor
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tables sizes layout digital verilog signoff unit test clean
+.PHONY: all tables flicker-check sizes layout digital verilog signoff unit test clean FORCE
 
 all: tables sizes layout digital signoff
 
@@ -23,11 +23,28 @@ TABLES        := $(foreach device,$(DEVICES),$(foreach corner,$(TABLE_CORNERS),g
 
 tables: gmid/summary.txt
 
-gmid/summary.txt: $(TABLES) gmid/summary.tcl sizer/gmid.tcl
+gmid/summary.txt: $(TABLES) gmid/flicker.txt gmid/summary.tcl gmid/flicker_check.tcl sizer/gmid.tcl
 	tclsh gmid/summary.tcl $@
 
 gmid/tables/%.txt: gmid/sweep.tcl gmid/corners.txt sizer/spice.tcl
 	tclsh gmid/sweep.tcl $(word 1,$(subst ., ,$*)) $(word 2,$(subst ., ,$*)) $@ build/gmid/$*
+
+#------------------------------------------------------------------------------
+# 1/f check of the gm/ID tables
+#------------------------------------------------------------------------------
+
+FLICKER := $(TABLES:gmid/tables/%.txt=build/gmid/flicker/%.txt)
+
+flicker-check: $(FLICKER)
+	tclsh gmid/flicker_check.tcl merge gmid/flicker.txt $(FLICKER)
+	tclsh gmid/summary.tcl gmid/summary.txt
+
+# Every table is checked again on each call, as committed. The tables are
+# left out of the prerequisites, so that no table is swept anew on the way.
+$(FLICKER): build/gmid/flicker/%.txt: FORCE
+	tclsh gmid/flicker_check.tcl check $(word 1,$(subst ., ,$*)) $(word 2,$(subst ., ,$*)) gmid/tables/$*.txt build/gmid/flicker/$* $@
+
+FORCE:
 
 #------------------------------------------------------------------------------
 # Sizing and netlists

@@ -7,6 +7,7 @@ package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizer gmid.tcl]
+source [file join $root gmid flicker_check.tcl]
 
 set id_w    10e-6
 set area    250.0
@@ -29,6 +30,8 @@ set lines [list \
     [format "%-14s %-6s %-6s %-7s %-7s %s" device corner l_um vgs_v gm_id vfl_500k]]
 
 if {[catch {
+    set figure [flicker::figure [file join $root gmid flicker.txt] [file join $root gmid tables]]
+    set lines [linsert $lines end-1 "#" {*}$figure]
     foreach path [lsort [glob -directory [file join $root gmid tables] *.txt]] {
         lassign [split [file rootname [file tail $path]] .] device corner
         set table [gmid::load $path]

@@ -5,6 +5,7 @@
 source [file join [pwd] tests common.tcl]
 source [file join [pwd] sizer gmid.tcl]
 source [file join [pwd] gmid sweep.tcl]
+source [file join [pwd] gmid flicker_check.tcl]
 
 set folder [scratch gmid]
 set small [gmid::load tests/cases/gmid_small.txt]
@@ -335,5 +336,210 @@ test gmid-5.3 {a marked point is still refused by the reader itself} -body {
 test gmid-5.4 {a point outside the table is not taken for a marked one} -body {
     gmid::input_noise $marked 1 1e-4 500k 27 1e-3 2.0
 } -returnCodes error -match glob -result {*outside the table*}
+
+#------------------------------------------------------------------------------
+# 1/f parts against ngspice's own 1/f source
+#------------------------------------------------------------------------------
+
+# make flicker-check gave 8.39 % on this table and 8.55 % at most over
+# every table (gmid/flicker.txt). The bound of 10 % holds that with some
+# room, while a 1/f part twice as large in power moves vfl by 41 %.
+test gmid-7.1 {every resolved vfl value of nfet_01v8 at tt_27 lies within 10 % of ngspice} -body {
+    set path gmid/tables/nfet_01v8.tt_27.txt
+    set result [flicker::judge [flicker::check nfet_01v8 tt_27 $path [file join $folder flicker]] 0.10]
+    expr {[dict get $result values] == [flicker::resolved [gmid::load $path]]}
+} -result 1
+
+# a copy of a committed table with its vfl values scaled
+proc scaled_table {path factor output} {
+    set table [gmid::load $path]
+    set columns [lmap name {vfl_100k vfl_500k} {gmid::column $table $name}]
+    set lines {}
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^[0-9]} $line]} {
+            foreach index $columns {
+                set value [lindex $line $index]
+                if {$value ne $gmid::marker} {
+                    set line [lreplace $line $index $index [format %.5e [expr {$value * $factor}]]]
+                }
+            }
+            set line [join $line { }]
+        }
+        lappend lines $line
+    }
+    write_file $output [join $lines \n]
+}
+
+test gmid-7.2 {a 1/f part twice as large in power fails the 10 % bound} -body {
+    set path [scaled_table gmid/tables/nfet_01v8.tt_27.txt [expr {sqrt(2.0)}] [file join $folder doubled.txt]]
+    flicker::judge [flicker::check nfet_01v8 tt_27 $path [file join $folder doubled] 10] 0.10
+} -returnCodes error -match glob -result {vfl_* differs by * % from ngspice at L = * um, V_GS = * V, over the limit of 10.000 %}
+
+test gmid-7.3 {a missing noise vector fails the check, naming the vector} -setup {
+    set source $flicker::source
+    set flicker::source nosuch
+} -body {
+    flicker::check nfet_01v8 tt_27 gmid/tables/nfet_01v8.tt_27.txt [file join $folder nosuch] 200
+} -cleanup {
+    set flicker::source $source
+} -returnCodes error -match glob -result {ngspice reported *onoise.m.xn.msky130_fd_pr__nfet_01v8.nosuch*}
+
+# the first resolved row of L = 0.15 um, with id_w 1 % high
+test gmid-7.4 {a table point that ngspice does not give back fails the check} -body {
+    set path gmid/tables/nfet_01v8.tt_27.txt
+    set first [lindex [flicker::points [gmid::load $path] 1] 0]
+    set row [lsearch -inline -regexp [split [read_file $path] \n] "^[lindex $first 0] [lindex $first 1] "]
+    set id_w [format %.5e [expr {[lindex $row 2] * 1.01}]]
+    set copy [write_file [file join $folder moved.txt] \
+        [string map [list $row [join [lreplace $row 2 2 $id_w] { }]] [read_file $path]]]
+    flicker::check nfet_01v8 tt_27 $copy [file join $folder moved] 200
+} -returnCodes error -match glob -result {the table's point at L = 0.15 um, V_GS = * V does not come back: id_w is * in ngspice and * in the table}
+
+#------------------------------------------------------------------------------
+# 1/f check by hand
+#------------------------------------------------------------------------------
+
+# A point at L = 1 um, I_D = 100 uA and gm = 1 mS, where ngspice gives
+# 1e-8 V um/rtHz at both frequencies and the table is off by the given
+# fractions. The density is 1e-8 x 1e-3 / sqrt(10 um2).
+proc flicker_point {vgs off_100k off_500k {id 1e-4}} {
+    set density [expr {1e-8 * 1e-3 / sqrt(10.0)}]
+    set point [list 1 $vgs 1e-5 10.0 [expr {1e-8 * (1 + $off_100k)}] [expr {1e-8 * (1 + $off_500k)}]]
+    set reading [dict create id $id gm 1e-3 count 2 fl_vfl_100k $density fl_vfl_500k $density]
+    list $point $reading
+}
+
+proc flicker_compare {args} {
+    set points {}
+    set readings [dict create]
+    foreach case $args {
+        lassign $case point reading
+        lappend points $point
+        dict set readings [lrange $point 0 1] $reading
+    }
+    set result [flicker::compare $points $readings nfet_01v8]
+    list [dict get $result values] [format %.4f [dict get $result largest]] [dict get $result worst]
+}
+
+test gmid-8.1 {the largest difference is picked in either order, below ngspice as well} -body {
+    set high [flicker_point 0.5 0.01 -0.05]
+    set low [flicker_point 0.6 0.03 0.02]
+    list [flicker_compare $high $low] [flicker_compare $low $high]
+} -result {{4 0.0500 {vfl_500k 1 0.5}} {4 0.0500 {vfl_500k 1 0.5}}}
+
+test gmid-8.2 {a marked value is left out of the count} -body {
+    lassign [flicker_point 0.5 0.01 0.02] point reading
+    flicker_compare [list [lreplace $point 4 4 unresolved] $reading]
+} -result {1 0.0200 {vfl_500k 1 0.5}}
+
+test gmid-8.3 {a difference just under the limit passes, just over it fails} -body {
+    set under [dict create values 1 largest 0.09999 worst {vfl_100k 1 0.5}]
+    set over [dict create values 1 largest 0.10001 worst {vfl_100k 1 0.5}]
+    list [dict get [flicker::judge $under 0.10] largest] [catch {flicker::judge $over 0.10} message] $message
+} -result {0.09999 1 {vfl_100k differs by 10.001 % from ngspice at L = 1 um, V_GS = 0.5 V, over the limit of 10.000 %}}
+
+test gmid-8.4 {I_D 0.009 % off the table comes back, 0.011 % off does not} -body {
+    list [lindex [flicker_compare [flicker_point 0.5 0 0 1.00009e-4]] 0] \
+        [catch {flicker_compare [flicker_point 0.5 0 0 1.00011e-4]} message] $message
+} -result {2 1 {the table's point at L = 1 um, V_GS = 0.5 V does not come back: id_w is 1.00011e-5 in ngspice and 1e-5 in the table}}
+
+test gmid-8.5 {a point with no 1/f value in the log fails} -body {
+    lassign [flicker_point 0.5 0 0] point reading
+    flicker_compare [list $point [dict remove $reading fl_vfl_500k]]
+} -returnCodes error -result {ngspice printed no fl_vfl_500k at L = 1 um, V_GS = 0.5 V}
+
+test gmid-8.6 {a zero 1/f density where the table holds a value fails} -body {
+    lassign [flicker_point 0.5 0 0] point reading
+    flicker_compare [list $point [dict set reading fl_vfl_100k 0]]
+} -returnCodes error -match glob -result {ngspice gives no noise of onoise.m.xn.msky130_fd_pr__nfet_01v8.1overf at L = 1 um, V_GS = 0.5 V*}
+
+test gmid-8.7 {a point the log does not hold fails} -body {
+    lassign [flicker_point 0.5 0 0] point reading
+    flicker::compare [list $point] [dict create] nfet_01v8
+} -returnCodes error -result {ngspice printed nothing at L = 1 um, V_GS = 0.5 V}
+
+test gmid-8.8 {the log is read point by point, and a point printed twice fails} -body {
+    set log "point 1 0.5\nid = 1e-4\nfl_vfl_100k = 2e-12\npoint 1 0.6\nid = 2e-4\n"
+    list [flicker::readings $log] [catch {flicker::readings "$log\npoint 1 0.5\n"} message] $message
+} -result {{{1 0.5} {id 1e-4 fl_vfl_100k 2e-12} {1 0.6} {id 2e-4}} 1 {ngspice printed point 1 um, 0.5 V twice}}
+
+test gmid-8.9 {the check refuses a missing table and writes no result} -body {
+    set output [file join $folder missing.result]
+    set status [catch {exec tclsh gmid/flicker_check.tcl check nfet_01v8 tt_27 [file join $folder none.txt] \
+        [file join $folder run3] $output} message]
+    list $status [string match "*gm/ID table * does not exist*" $message] [file exists $output]
+} -result {1 1 0}
+
+test gmid-8.10 {the check refuses a garbled table line and writes no result} -body {
+    set text [read_file gmid/tables/nfet_01v8.tt_27.txt]
+    set path [write_file [file join $folder garbled_table.txt] [regsub {\n(0\.5 0\.600 \S+ )\S+} $text "\n\\1x.y"]]
+    set output [file join $folder garbled.result]
+    set status [catch {exec tclsh gmid/flicker_check.tcl check nfet_01v8 tt_27 $path [file join $folder run4] $output} message]
+    list $status [string match "*garbled_table.txt:*: gm_id is 'x.y', not a number*" $message] [file exists $output]
+} -result {1 1 0}
+
+test gmid-8.11 {a table of another device is refused} -body {
+    flicker::check nfet_01v8 tt_27 gmid/tables/nfet_01v8_lvt.tt_27.txt [file join $folder other]
+} -returnCodes error -match glob -result {*has no header line '# device   sky130_fd_pr__nfet_01v8'}
+
+test gmid-8.12 {without ngspice the check fails and writes no result} -body {
+    set output [file join $folder bare.result]
+    set status [catch {exec env PATH=[file join $folder nopath] [info nameofexecutable] gmid/flicker_check.tcl \
+        check nfet_01v8 tt_27 gmid/tables/nfet_01v8.tt_27.txt [file join $folder run5] $output} message]
+    list $status [string match "*ngspice is not on PATH*" $message] [file exists $output]
+} -result {1 1 0}
+
+#------------------------------------------------------------------------------
+# Records of the 1/f check
+#------------------------------------------------------------------------------
+
+proc flicker_record {device corner values largest {crc 0x00000000}} {
+    flicker::record_line [flicker::record $device $corner \
+        [dict create values $values largest $largest worst {vfl_500k 1 0.5} crc $crc]]
+}
+
+test gmid-9.1 {the largest record is picked in either order, and the values add up} -body {
+    set one [flicker::parse_record [flicker_record nfet_01v8 tt_27 10 0.05] one]
+    set two [flicker::parse_record [flicker_record pfet_01v8 ss_0 20 0.07] two]
+    lmap records [list [list $one $two] [list $two $one]] {
+        set total [flicker::totals $records]
+        list [dict get $total values] [dict get $total worst largest_pct]
+    }
+} -result {{30 7.000} {30 7.000}}
+
+test gmid-9.2 {merged results are sorted, and a table merged twice fails} -body {
+    set first [write_file [file join $folder first.result] "[flicker::column_line]\n[flicker_record pfet_01v8 ss_0 20 0.07]\n"]
+    set second [write_file [file join $folder second.result] "[flicker::column_line]\n[flicker_record nfet_01v8 tt_27 10 0.05]\n"]
+    set output [file join $folder merged.txt]
+    flicker::merge $output [list $first $second]
+    set merged [dict keys [flicker::records [read_file $output] $output]]
+    list $merged [catch {flicker::merge $output [list $first $first]} message] $message
+} -match glob -result {{{nfet_01v8 tt_27} {pfet_01v8 ss_0}} 1 {*first.result holds pfet_01v8 ss_0 a second time}}
+
+test gmid-9.3 {a garbled record is refused with its line} -body {
+    set path [write_file [file join $folder garbled_record.txt] "[flicker::column_line]\n[string map {" 0.5 " " 0.5x0 "} [flicker_record nfet_01v8 tt_27 10 0.05]]\n"]
+    flicker::records [read_file $path] $path
+} -returnCodes error -match glob -result {*garbled_record.txt:2: vgs_v is '0.5x0'}
+
+test gmid-9.4 {the summary figure matches the tables by CRC, and a changed table drops it} -body {
+    set tables [file join $folder tables]
+    file mkdir $tables
+    set table [write_file [file join $tables nfet_01v8.tt_27.txt] [read_file gmid/tables/nfet_01v8.tt_27.txt]]
+    set record [flicker_record nfet_01v8 tt_27 3 0.0812 [flicker::table_crc $table]]
+    set path [write_file [file join $folder flicker.txt] "[flicker::column_line]\n$record\n"]
+    set figure [join [flicker::figure $path $tables] " "]
+    write_file $table "[read_file $table]\n"
+    set note [join [flicker::figure $path $tables] " "]
+    list [string match "*within 8.12 % of the 1/f noise*over 3 of the 920 resolved values*" $figure] \
+        [string match "*made on other tables than these*" $note]
+} -result {1 1}
+
+test gmid-9.5 {the summary figure needs its file} -body {
+    flicker::figure [file join $folder none.txt] gmid/tables
+} -returnCodes error -match glob -result {1/f check file * does not exist}
+
+test gmid-9.6 {the committed 1/f check matches every committed table} -body {
+    string match "*lie within * % of the 1/f noise*" [join [flicker::figure gmid/flicker.txt gmid/tables] " "]
+} -result 1
 
 cleanupTests

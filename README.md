@@ -59,6 +59,14 @@ and a test checks them against a rebuild.
 summary gmid/summary.txt. It is not part of CI, which compares one point of
 the tables with a fresh ngspice run instead.
 
+`make flicker-check -j2` reruns every table row that holds a resolved 1/f
+value in an ngspice noise run, and compares the table's vfl_100k and
+vfl_500k with the noise of the model's own 1/f source, referred to the gate
+and scaled by sqrt(W L) as in the tables. The largest difference of each
+table is written to gmid/flicker.txt and the largest of all to
+gmid/summary.txt. It is not part of CI either, which checks the table of
+nfet_01v8 at tt_27 this way and holds it within 10 %.
+
 ## 3. Sign-off
 
 The project is signed off by the `signoff` command installed on the
