@@ -2,21 +2,17 @@
 * channel_start.inc   operating-point start of the channel benches
 *==============================================================================
 
-* The servo closes the channel's only DC path, and VREF_F is held at DC by a
-* pseudo-resistor alone, so ngspice can land on false operating points. The
-* start is set near the answer: OUT, VG, the servo's nodes and R1's inner
-* nodes at VREF, and VINT below VG by about 66 mV per nA of leakage. Diodes
-* of 1e-18 A and no capacitance keep the servo's nodes within the rails
-* while ngspice iterates, and carry nothing at the answer. The including
-* deck names the channel xchannel, its nets vdd, vss, vg and out, and its
-* leakage ileak.
+* The servo closes the channel's only DC path, so ngspice can land on false
+* operating points. The start stands on labelled nets only, so that it
+* reaches the same nets after extraction: OUT, VG, VREF_F, the servo's nets
+* and R1's joints at VREF, and VINT below VG by about 66 mV per nA of
+* leakage. Diodes of 1e-18 A and no capacitance keep the servo's nets within
+* the rails while ngspice iterates, and carry nothing at a true operating
+* point, which channel_op.inc checks. The including deck names the channel
+* xchannel, its nets vdd, vss, vg, out and vref, and its leakage ileak.
 .nodeset v(out)={vdd/2} v(vg)={vdd/2} v(xchannel.vref_f)={vdd/2}
 + v(xchannel.xservo.ra)={vdd/2} v(xchannel.xservo.rb)={vdd/2} v(xchannel.xservo.rs)={vdd/2}
 + v(xchannel.xservo.rn1)={vdd/2} v(xchannel.xservo.rn2)={vdd/2} v(xchannel.xservo.rn3)={vdd/2}
-+ v(xchannel.xservo.xr11.t1)={vdd/2} v(xchannel.xservo.xr11.t2)={vdd/2}
-+ v(xchannel.xservo.xr12.t1)={vdd/2} v(xchannel.xservo.xr12.t2)={vdd/2}
-+ v(xchannel.xservo.xr13.t1)={vdd/2} v(xchannel.xservo.xr13.t2)={vdd/2}
-+ v(xchannel.xservo.xr14.t1)={vdd/2} v(xchannel.xservo.xr14.t2)={vdd/2}
 + v(xchannel.vint)={vdd/2 - 0.066e9*ileak}
 .model dclamp d is=1e-18 cjo=0
 dhout out                  vdd dclamp

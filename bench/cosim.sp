@@ -59,6 +59,7 @@ acode_out [code3_d code2_d code1_d code0_d] [code3 code2 code1 code0] to_analog
 aclk_out  [i_d ib_d q_d qb_d] [i ib q qb] to_analog
 
 .control
+.include channel_op.inc
 tran $&t_print $&t_stop
 
 *------------------------------------------------------------------------------

@@ -10,76 +10,45 @@ Servo loop gain
 vdd  vdd 0 {vdd}
 vss  vss 0 0
 
-* the cells of the loop, joined here so that the loop can be broken
+* The cells of the loop, joined here so that the loop can be broken at
+* VINT by the probe: a series source from OA_2's output to the
+* pseudo-resistor and a current into the pseudo-resistor's side, each
+* driven in its own run. The instance and its nets are named as in the
+* channel, so that the channel's start serves.
+.subckt loop_cells vdd vss vg out vref
 xbias  vdd vss vref vref_f ib_a0 ib_oa1 ib_oa2 vga bias
 xamp   vg vref_f out ib_a0 vdd vss tia_amp
 xservo out vint_s vref_f vga ib_oa1 ib_oa2 vdd vss servo
 xpr    vint vg vdd vss pseudo_resistor
+vp     vint vint_s dc 0 ac 0
+ip     0    vint   dc 0 ac 0
+.ends loop_cells
+
+xchannel vdd vss vg out vref loop_cells
 
 * sensor side and load
 cvg   vg  0 {cvg}
 cl    out 0 2p
 ileak 0   vg dc {idc}
 
-* The loop's only DC path is the servo itself, and VREF_F is held at DC by
-* a pseudo-resistor alone, so ngspice can land on false operating points.
-* The start is set near the answer: OUT, VG, the servo's nodes and R1's
-* inner nodes at VREF, and VINT below VG by about 75 mV per nA of leakage
-* near 3.5 nA. Diodes of 1e-18 A and no capacitance keep the servo's nodes
-* within the rails while ngspice iterates, and carry nothing at the answer.
-.nodeset v(out)={vdd/2} v(vg)={vdd/2} v(vref)={vdd/2} v(vref_f)={vdd/2}
-+ v(xservo.ra)={vdd/2} v(xservo.rb)={vdd/2} v(xservo.rs)={vdd/2}
-+ v(xservo.rn1)={vdd/2} v(xservo.rn2)={vdd/2} v(xservo.rn3)={vdd/2}
-+ v(xservo.xr11.t1)={vdd/2} v(xservo.xr11.t2)={vdd/2} v(xservo.xr12.t1)={vdd/2} v(xservo.xr12.t2)={vdd/2}
-+ v(xservo.xr13.t1)={vdd/2} v(xservo.xr13.t2)={vdd/2} v(xservo.xr14.t1)={vdd/2} v(xservo.xr14.t2)={vdd/2}
-+ v(vint)={vdd/2 - 0.075e9*idc} v(vint_s)={vdd/2 - 0.075e9*idc}
-.model dclamp d is=1e-18 cjo=0
-dhout out        vdd dclamp
-dlout vss        out dclamp
-dhra  xservo.ra  vdd dclamp
-dlra  vss  xservo.ra dclamp
-dhrb  xservo.rb  vdd dclamp
-dlrb  vss  xservo.rb dclamp
-dhrs  xservo.rs  vdd dclamp
-dlrs  vss  xservo.rs dclamp
-dhrn1 xservo.rn1 vdd dclamp
-dlrn1 vss xservo.rn1 dclamp
-dhrn2 xservo.rn2 vdd dclamp
-dlrn2 vss xservo.rn2 dclamp
-dhrn3 xservo.rn3 vdd dclamp
-dlrn3 vss xservo.rn3 dclamp
-dhint vint_s     vdd dclamp
-dlint vss     vint_s dclamp
-
-* Probe at VINT: a series source from OA_2's output to the pseudo-resistor
-* and a current into the pseudo-resistor's side, each driven in its own run
-vp  vint vint_s dc 0 ac 0
-ip  0    vint   dc 0 ac 0
+.param ileak={idc}
+.include channel_start.inc
 
 .control
-op
-
-* the servo holds OUT within millivolts of VREF_F, and VREF_F sits on VREF
-let out_dc_mv = (v(out) - v(vref_f)) * 1e3
-let vref_f_dc_mv = (v(vref_f) - v(vref)) * 1e3
-print out_dc_mv vref_f_dc_mv
-set settled = 0
-if abs(out_dc_mv) < 20 & abs(vref_f_dc_mv) < 2
-  set settled = 1
-end
+.include channel_op.inc
 
 * voltage injection, T_v = -v(driver) / v(load)
-alter vp ac = 1
+alter v.xchannel.vp ac = 1
 ac dec 40 100 10meg
-let tv = -v(vint_s) / v(vint)
+let tv = -v(xchannel.vint_s) / v(xchannel.vint)
 set injected = $curplot
 
 * current injection, T_i = -I(driver) / I(load), with i(vp) flowing from
 * the load side to the driver
-alter vp ac = 0
-alter ip ac = 1
+alter v.xchannel.vp ac = 0
+alter i.xchannel.ip ac = 1
 ac dec 40 100 10meg
-let ti = i(vp) / (1 - i(vp))
+let ti = i(v.xchannel.vp) / (1 - i(v.xchannel.vp))
 
 * Middlebrook's combination, and the margin as the phase of -T
 let t = ({$injected}.tv * ti - 1) / ({$injected}.tv + ti + 2)
@@ -88,14 +57,7 @@ let margin = 180 / pi * ph(-t)
 meas ac f_c_hz when gain=1 fall=1
 meas ac pm_at_fc find margin at=f_c_hz
 
-* A margin taken at another operating point is not this loop's, so it is
-* reported as zero.
-if $settled
-  let pm_deg = pm_at_fc
-else
-  echo "the operating point is not the servo's own"
-  let pm_deg = 0
-end
+let pm_deg = pm_at_fc
 print pm_deg
 .endc
 .end

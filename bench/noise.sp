@@ -36,6 +36,7 @@ foreach case 1 2
     alter vc3 dc = $&supply
   end
   destroy all
+.include channel_op.inc
   noise v(out) iin lin 2 100k 500k 1
   setplot noise1
   set filetype=ascii

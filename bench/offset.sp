@@ -22,7 +22,7 @@ xchannel vdd vss vg out cmp code0 code1 code2 code3 vref channel
 .include channel_start.inc
 
 .control
-op
+.include channel_op.inc
 let offset_mv = (v(out) - v(vref)) * 1e3
 print offset_mv
 .endc

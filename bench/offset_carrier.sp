@@ -29,24 +29,43 @@ xchannel vdd vss vg out cmp code0 code1 code2 code3 vref channel
 .include channel_start.inc
 
 .control
+.include channel_op.inc
 ac lin 1 $&freq $&freq
 let drive = peak / mag(v(out))
 alter @vtest[sin] = [ 0 $&drive $&freq ]
+set drive_v = "$&drive"
 
-* 60 us for the servo, then whole periods: 20 at 100 kHz, at least 2 us
+* 20 us and two whole periods for the first run, then 60 us for the servo
+* and whole periods: 20 at 100 kHz, at least 2 us. A tran makes its own plot,
+* so the times are kept as variables.
 let period = 1 / freq
+let t_step = period / 40
+let t_first = 20e-6 + 2 * max(period, 1e-6)
 let t_start = 60e-6
 let t_stop = t_start + max(20, ceil(2e-6 / period)) * period
-let t_step = period / 40
+set step = "$&t_step"
+set first = "$&t_first"
 set from = "$&t_start"
 set to = "$&t_stop"
-set step = "$&t_step"
+
+* The small-signal gain sets the drive only roughly, so the first run
+* corrects it once from the peak reached.
+tran $step $first 0 $step
+meas tran first_high max v(out) from=20e-6 to=$first
+meas tran first_low min v(out) from=20e-6 to=$first
+let drive = $drive_v * 2 * peak / (first_high - first_low)
+alter @vtest[sin] = [ 0 $&drive $&freq ]
+
 tran $step $to 0 $step
 meas tran out_mean avg v(out) from=$from to=$to
 meas tran ref_mean avg v(vref) from=$from to=$to
-meas tran out_peak max v(out) from=$from to=$to
+meas tran out_high max v(out) from=$from to=$to
+meas tran out_low min v(out) from=$from to=$to
 let offset_mv = (out_mean - ref_mean) * 1e3
-let swing_v = out_peak - out_mean
-print offset_mv swing_v
+let out_peak_v = (out_high - out_low) / 2
+print offset_mv out_peak_v
+if abs(out_peak_v / peak - 1) gt 0.02
+  echo "Error: OUT reached $&out_peak_v V peak, more than 2 % from the aim"
+end
 .endc
 .end

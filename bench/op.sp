@@ -23,7 +23,7 @@ xchannel vdd vss vg out cmp code0 code1 code2 code3 vref channel
 .include channel_start.inc
 
 .control
-op
+.include channel_op.inc
 let idd_ma = -i(vdd) * 1e3
 print idd_ma
 .endc

@@ -55,6 +55,7 @@ foreach b3 0 1
         alter @vstim[acmag] = 1
         alter @vcmp[acmag] = 1
         alter @vtest[acmag] = 0
+.include channel_op.inc
         ac lin 100 100k 10meg
         alter @vstim[acmag] = 0
         alter @vcmp[acmag] = 0

@@ -26,7 +26,7 @@ xchannel vdd vss vg out cmp code0 code1 code2 code3 vref channel
 .include channel_start.inc
 
 .control
-op
+.include channel_op.inc
 let settled = v(out)
 print settled
 set settled_v = "$&settled"

@@ -36,6 +36,7 @@ foreach case 1 2
     alter vc2 dc = $&supply
     alter vc3 dc = $&supply
   end
+.include channel_op.inc
   ac dec 50 100k 300meg
   let gain = mag(v(out))
   meas ac mid find gain at=1meg

@@ -151,7 +151,7 @@ proc spice::run {folder name deck} {
     }
     file mkdir $folder
     set init [open $folder/.spiceinit w]
-    puts $init "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    puts $init "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\noptran 1 1 1 0 10u 0"
     close $init
     set handle [open $folder/$name.sp w]
     puts $handle $deck

@@ -100,6 +100,41 @@ test channel-4.1 {recovery at tt within 50 % of the slew and settling by hand} -
 } -result 1
 
 #------------------------------------------------------------------------------
+# Carrier at the row's amplitude
+#------------------------------------------------------------------------------
+
+# The drive is corrected once from a first run, then scaled here in a copy,
+# so that OUT's peak lands inside and just past the bench's 2 % at 1 MHz,
+# where both runs are short. The correction itself lands within 0.2 % there
+# (0.4007 V), so the factors keep 0.6 % from the limit.
+proc carrier_peak {name factor} {
+    set copy [file join $::folder carrier_$name]
+    file mkdir $copy
+    file copy -force bench/channel_start.inc bench/channel_op.inc $copy
+    set line {let drive = $drive_v * 2 * peak / (first_high - first_low)}
+    set text [read_file bench/offset_carrier.sp]
+    if {[string first $line $text] < 0} {
+        error "bench/offset_carrier.sp no longer sets the drive with '$line'"
+    }
+    write_file [file join $copy offset_carrier.sp] [string map [list $line "$line * $factor"] $text]
+    if {[catch {spice::bench [file join $copy offset_carrier.sp] $::netlists $::tt [file join $::folder carrier_run_$name] {fstim 1e6}} log]} {
+        if {[string match "*more than 2 % from the aim*" $log]} {
+            return failed
+        }
+        error $log
+    }
+    set peak [dict get [spice::values $log out_peak_v] out_peak_v]
+    if {abs($peak / (0.4 * $factor) - 1) > 0.005} {
+        error "OUT reached $peak V peak, not 0.4 V times $factor"
+    }
+    return passed
+}
+
+test channel-5.1 {OUT's peak 1.4 % low passes, 2.2 % low or high fails} -body {
+    list [carrier_peak low_in 0.984] [carrier_peak low_out 0.976] [carrier_peak high_out 1.02]
+} -result {passed failed failed}
+
+#------------------------------------------------------------------------------
 # Listed misses
 #------------------------------------------------------------------------------
 
@@ -115,7 +150,8 @@ listed_miss channel-3.1 "start-up after a 1 ms supply ramp at the slow corner" {
 }
 
 # Halving the input pair lowers C_VG more than it lowers gm, so the
-# bandwidth rises and the row can't catch the fault.
+# bandwidth rises and the row can't catch the fault. A run whose start
+# check fails is a failed run, and the miss says so.
 listed_miss channel-3.2 "input-pair W halved fails the bandwidth row at the cold corner" {
     set copy [file join $::folder half]
     file mkdir $copy
@@ -123,11 +159,18 @@ listed_miss channel-3.2 "input-pair W halved fails the bandwidth row at the cold
     exec patch -p1 -d $copy -i [file normalize tests/faults/pair_w_half.patch]
     set cells [lmap cell {channel tia_amp bias servo aux_amp pseudo_resistor comp_bank} {file join $copy netlist $cell.spice}]
     set cold [spice::corner $::corners cold]
-    set values [bench_values bench/tf.sp $cold half {ileak 0} bw_hz $cells]
-    set whole [bench_values bench/tf.sp $cold whole {ileak 0} bw_hz]
-    set half_bw [tcl::mathfunc::min {*}[dict get $values bw_hz]]
-    set whole_bw [tcl::mathfunc::min {*}[dict get $whole bw_hz]]
-    list [expr {$half_bw < 10e6}] [format "%.1f MHz with the fault against %.1f MHz without" [expr {$half_bw / 1e6}] [expr {$whole_bw / 1e6}]]
+    if {[catch {bench_values bench/tf.sp $cold half {ileak 0} bw_hz $cells} values]} {
+        if {![string match "*no start of the channel's own*" $values]} {
+            error $values
+        }
+        list 0 "failed run: the copy's start check found no true operating point"
+    } else {
+        set whole [bench_values bench/tf.sp $cold whole {ileak 0} bw_hz]
+        set half_bw [tcl::mathfunc::min {*}[dict get $values bw_hz]]
+        set whole_bw [tcl::mathfunc::min {*}[dict get $whole bw_hz]]
+        list [expr {$half_bw < 10e6}] [format "%.1f MHz with the fault against %.1f MHz without" \
+            [expr {$half_bw / 1e6}] [expr {$whole_bw / 1e6}]]
+    }
 }
 
 cleanupTests

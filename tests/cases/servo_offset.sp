@@ -10,52 +10,30 @@ Servo output offset
 vdd  vdd 0 {vdd}
 vss  vss 0 0
 
-* the cells of the loop, joined here so that the loop can be broken
+* the cells of the loop, joined here and named as in the channel, so that
+* the channel benches' start serves
+.subckt loop_cells vdd vss vg out vref
 xbias  vdd vss vref vref_f ib_a0 ib_oa1 ib_oa2 vga bias
 xamp   vg vref_f out ib_a0 vdd vss tia_amp
 xservo out vint vref_f vga ib_oa1 ib_oa2 vdd vss servo
 xpr    vint vg vdd vss pseudo_resistor
+.ends loop_cells
+
+xchannel vdd vss vg out vref loop_cells
 
 * sensor side and load
 cvg   vg  0 {cvg}
 cl    out 0 2p
 ileak 0   vg dc {idc}
 
-* The loop's only DC path is the servo itself, and VREF_F is held at DC by
-* a pseudo-resistor alone, so ngspice can land on false operating points.
-* The start is set near the answer: OUT, VG, the servo's nodes and R1's
-* inner nodes at VREF, and VINT below VG by about 75 mV per nA of leakage
-* near 3.5 nA. Diodes of 1e-18 A and no capacitance keep the servo's nodes
-* within the rails while ngspice iterates, and carry nothing at the answer.
-.nodeset v(out)={vdd/2} v(vg)={vdd/2} v(vref)={vdd/2} v(vref_f)={vdd/2}
-+ v(xservo.ra)={vdd/2} v(xservo.rb)={vdd/2} v(xservo.rs)={vdd/2}
-+ v(xservo.rn1)={vdd/2} v(xservo.rn2)={vdd/2} v(xservo.rn3)={vdd/2}
-+ v(xservo.xr11.t1)={vdd/2} v(xservo.xr11.t2)={vdd/2} v(xservo.xr12.t1)={vdd/2} v(xservo.xr12.t2)={vdd/2}
-+ v(xservo.xr13.t1)={vdd/2} v(xservo.xr13.t2)={vdd/2} v(xservo.xr14.t1)={vdd/2} v(xservo.xr14.t2)={vdd/2}
-+ v(vint)={vdd/2 - 0.075e9*idc}
-.model dclamp d is=1e-18 cjo=0
-dhout out        vdd dclamp
-dlout vss        out dclamp
-dhra  xservo.ra  vdd dclamp
-dlra  vss  xservo.ra dclamp
-dhrb  xservo.rb  vdd dclamp
-dlrb  vss  xservo.rb dclamp
-dhrs  xservo.rs  vdd dclamp
-dlrs  vss  xservo.rs dclamp
-dhrn1 xservo.rn1 vdd dclamp
-dlrn1 vss xservo.rn1 dclamp
-dhrn2 xservo.rn2 vdd dclamp
-dlrn2 vss xservo.rn2 dclamp
-dhrn3 xservo.rn3 vdd dclamp
-dlrn3 vss xservo.rn3 dclamp
-dhint vint       vdd dclamp
-dlint vss       vint dclamp
+.param ileak={idc}
+.include ../../bench/channel_start.inc
 
 .control
-op
-let out_mv = (v(out) - v(vref_f)) * 1e3
-let os1_mv = (v(xservo.ra) - v(vref_f)) * 1e3
-let os2_mv = (v(xservo.rb) - v(vref_f)) * 1e3
+.include ../../bench/channel_op.inc
+let out_mv = (v(out) - v(xchannel.vref_f)) * 1e3
+let os1_mv = (v(xchannel.xservo.ra) - v(xchannel.vref_f)) * 1e3
+let os2_mv = (v(xchannel.xservo.rb) - v(xchannel.vref_f)) * 1e3
 print out_mv os1_mv os2_mv
 .endc
 .end

@@ -1,0 +1,65 @@
+*==============================================================================
+* channel_op.inc   checked operating point of the channel benches
+*==============================================================================
+
+* Included in a .control block, before each analysis. The analysis that
+* follows computes its own operating point with the same options, and so
+* lands on the same state.
+
+* A pseudo-transient start would stop before VREF_F has settled, so ngspice's
+* transient fallback is switched off and a failed operating point fails.
+optran 1 1 1 0 10u 0
+
+* ngspice's 1e-12 S across each junction pulls VREF_F, which only a
+* pseudo-resistor holds, by up to 1.3 mV at the cold corner, and a reltol
+* of 1e-3 leaves it up to 0.32 mV off at tt. At gmin 1e-15 and reltol 1e-4
+* it converges within 10 uV. Where that start lands on a false state, source
+* stepping alone is tried, then the default gmin.
+let start_false = 1
+foreach step 1 2 3
+  if $step = 1
+    option gmin=1e-15 reltol=1e-4 gminsteps=1 srcsteps=1
+  end
+  if $step = 2
+    option gminsteps=0
+  end
+  if $step = 3
+    option gmin=1e-12 gminsteps=1
+  end
+  op
+
+  * A true operating point has VREF_F on VREF, the pseudo-resistor within
+  * its headroom, no current in M_b, whose drain RB has no other DC path,
+  * and no clamp conducting.
+  let start_vref_f_mv = (v(xchannel.vref_f) - v(vref)) * 1e3
+  let start_headroom_v = abs(v(xchannel.vint) - v(vg))
+  let start_rb_rs_mv = (v(xchannel.xservo.rb) - v(xchannel.xservo.rs)) * 1e3
+  let start_clamps = vector(16)
+  let start_clamps[0] = @dhout[id]
+  let start_clamps[1] = @dlout[id]
+  let start_clamps[2] = @dhra[id]
+  let start_clamps[3] = @dlra[id]
+  let start_clamps[4] = @dhrb[id]
+  let start_clamps[5] = @dlrb[id]
+  let start_clamps[6] = @dhrs[id]
+  let start_clamps[7] = @dlrs[id]
+  let start_clamps[8] = @dhrn1[id]
+  let start_clamps[9] = @dlrn1[id]
+  let start_clamps[10] = @dhrn2[id]
+  let start_clamps[11] = @dlrn2[id]
+  let start_clamps[12] = @dhrn3[id]
+  let start_clamps[13] = @dlrn3[id]
+  let start_clamps[14] = @dhint[id]
+  let start_clamps[15] = @dlint[id]
+  let start_clamp_pa = vecmax(start_clamps) * 1e12
+  let start_false = abs(start_vref_f_mv) gt 1 or start_headroom_v gt 0.45 or abs(start_rb_rs_mv) gt 0.1 or start_clamp_pa gt 1
+  if start_false = 0
+    break
+  end
+end
+
+let start_step = $step
+print start_step start_vref_f_mv start_headroom_v start_rb_rs_mv start_clamp_pa
+if start_false
+  echo "Error: no start of the channel's own: VREF_F, VINT, RB or a clamp is off"
+end
