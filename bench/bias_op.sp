@@ -26,7 +26,7 @@ ers  rs  0  vref 0 1
 vds  ra  rs 0
 vma  ra  ma 0
 vr1  ra  r1 0
-xma  ma  vga rs rs sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=24
+xma  ma  vga rs rs sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=24 mult=24
 xr1a r1  n1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=18.23
 xr1b n1  n2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=18.23
 xr1c n2  n3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=18.23

@@ -5,16 +5,16 @@
 .subckt bias VDD VSS VREF VREF_F IB_A0 IB_OA1 IB_OA2 VGA
 
 * beta multiplier, N2 in its own p-well on NR
-XN1   VN    VN    VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 m=2
-XN2   VP    VN    NR    NR  sky130_fd_pr__nfet_01v8_lvt w=10 l=2 m=16
+XN1   VN    VN    VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 m=2 mult=2
+XN2   VP    VN    NR    NR  sky130_fd_pr__nfet_01v8_lvt w=10 l=2 m=16 mult=16
 XRR   NR    VSS   VSS       sky130_fd_pr__res_xhigh_po w=0.69 l=6.36
 XP1   VP    VP    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2
 XP2   VN    VP    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2
 
 * outputs to the amplifiers
-XIA0  IB_A0  VP   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=2
-XIO1  IB_OA1 VP   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=2
-XIO2  IB_OA2 VP   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=2
+XIA0  IB_A0  VP   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=2 mult=2
+XIO1  IB_OA1 VP   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=2 mult=2
+XIO2  IB_OA2 VP   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=2 mult=2
 
 * start-up
 XSP   SU    VSS   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20
@@ -38,12 +38,12 @@ XDV7  DV6   VN    DV7   VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2
 XDV8  DV7   VN    DV8   VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2
 XDV9  DV8   VN    DV9   VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2
 XDV10 DV9   VN    VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2
-XPL   VL    VL    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=25
+XPL   VL    VL    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=25 mult=25
 
 * replica of M_a, all in one p-well on VC
 XPY   VGA   VL    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 XPG   GF    VL    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
-XPX   VX    VL    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=17
+XPX   VX    VL    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=17 mult=17
 XRX1  VX    RX1   VSS       sky130_fd_pr__res_xhigh_po w=0.69 l=18.23
 XRX2  RX1   RX2   VSS       sky130_fd_pr__res_xhigh_po w=0.69 l=18.23
 XRX3  RX2   RX3   VSS       sky130_fd_pr__res_xhigh_po w=0.69 l=18.23
@@ -57,14 +57,14 @@ XCG   VSS   VGA   VSS   VSS sky130_fd_pr__nfet_01v8 w=6.32 l=6.32
 XPK   K2    VL    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 XNK2  K2    K2    K1    VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 XNK1  K1    K1    VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4
-XNS2  VC    K2    KS    VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=19
-XNS1  KS    K1    VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=19
+XNS2  VC    K2    KS    VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=19 mult=19
+XNS1  KS    K1    VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=19 mult=19
 
 * Power-on pulse, which holds VREF_F on VREF until A0 and the servo have
 * settled. It is timed from the start of the reference, so it covers supply
 * ramps up to a few tens of us.
-XPT   PT    VL    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=2
-XCT   PT    VSS   sky130_fd_pr__cap_mim_m3_1 w=23.62 l=23.62 m=2
+XPT   PT    VL    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=2 mult=2
+XCT   PT    VSS   sky130_fd_pr__cap_mim_m3_1 w=23.62 l=23.62 m=2 mult=2
 XI1P  POR   PT    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 XI1N  POR   PT    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
 XI2P  PORB  POR   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
@@ -75,7 +75,7 @@ XSWN  VREF  POR   VREF_F VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
 XSWP  VREF  PORB  VREF_F VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5
 XPRA  VREF  VREF  VREF_F VREF_F sky130_fd_pr__nfet_01v8_lvt w=5.62 l=1
 XPRB  VREF_F VREF_F VREF VREF   sky130_fd_pr__nfet_01v8_lvt w=5.62 l=1
-XCF   VSS   VREF_F VSS  VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=7
+XCF   VSS   VREF_F VSS  VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=7 mult=7
 
 .ends bias
 

@@ -160,7 +160,7 @@ proc amplifier::filter_lines {n_filter m_filter} {
         set to [expr {$i == $n_filter ? "TG" : "TF$i"}]
         lappend lines [format "%-5s %-5s VDD   %-5s VSS %s" XRF$i $from $to "$prefix$rd w=$rw l=$rl"]
     }
-    lappend lines "XCT   VSS   TG    VSS   VSS $prefix$cd w=$cw l=$cl m=$m_filter"
+    lappend lines "XCT   VSS   TG    VSS   VSS [kit::units "$prefix$cd w=$cw l=$cl" $m_filter]"
     join $lines \n
 }
 
@@ -628,8 +628,8 @@ proc amplifier::netlist {sizes} {
 
 * reference and nMOS sinks
 XB0   IBIAS IBIAS VSS   VSS $nu
-XT1   T1    TG    VSS   VSS $nu m=$m_tail1
-XT2   T2    IBIAS VSS   VSS $nu m=$m_tail2
+XT1   T1    TG    VSS   VSS [kit::units $nu $m_tail1]
+XT2   T2    IBIAS VSS   VSS [kit::units $nu $m_tail2]
 XSP   VBP   IBIAS VSS   VSS $nu
 XSC   VBPC  IBIAS VSS   VSS $nu
 XSB   VBPAB IBIAS VSS   VSS $nu
@@ -655,26 +655,26 @@ XR2   VDD   D2     VSS  $load
 * folded cascode
 XM3   F1    D2    T2    VSS $fold
 XM4   F2    D1    T2    VSS $fold
-XM5   F1    VBP   VDD   VDD $pu m=$m_source
-XM6   F2    VBP   VDD   VDD $pu m=$m_source
-XM7   X1    VBPC  F1    VDD $pu m=$m_cascode
-XM8   GP    VBPC  F2    VDD $pu m=$m_cascode
-XM9   X1    VBNC  Y1    VSS $nu m=$m_cascode
-XM10  GN    VBNC  Y2    VSS $nu m=$m_cascode
-XM11  Y1    X1    VSS   VSS $nm m=$m_cascode
-XM12  Y2    X1    VSS   VSS $nm m=$m_cascode
+XM5   F1    VBP   VDD   VDD [kit::units $pu $m_source]
+XM6   F2    VBP   VDD   VDD [kit::units $pu $m_source]
+XM7   X1    VBPC  F1    VDD [kit::units $pu $m_cascode]
+XM8   GP    VBPC  F2    VDD [kit::units $pu $m_cascode]
+XM9   X1    VBNC  Y1    VSS [kit::units $nu $m_cascode]
+XM10  GN    VBNC  Y2    VSS [kit::units $nu $m_cascode]
+XM11  Y1    X1    VSS   VSS [kit::units $nm $m_cascode]
+XM12  Y2    X1    VSS   VSS [kit::units $nm $m_cascode]
 
 * class-AB control and its replica stacks
-XMFP  GN    VBPAB GP    VDD $po m=$m_float
-XMFN  GP    VBNAB GN    VSS $no m=$m_float
+XMFP  GN    VBPAB GP    VDD [kit::units $po $m_float]
+XMFN  GP    VBNAB GN    VSS [kit::units $no $m_float]
 XPB1  PA    PA    VDD   VDD $po
 XPB2  VBPAB VBPAB PA    VDD $po
 XNB2  VBNAB VBNAB NA    VSS $no
 XNB1  NA    NA    VSS   VSS $no
 
 * output stage
-XMPO  OUT   GP    VDD   VDD $po m=$m_out
-XMNO  OUT   GN    VSS   VSS $no m=$m_out
+XMPO  OUT   GP    VDD   VDD [kit::units $po $m_out]
+XMNO  OUT   GN    VSS   VSS [kit::units $no $m_out]
 
 * Miller capacitors and C_F, top plates first
 XCM1  GP    OUT   $miller

@@ -241,8 +241,8 @@ proc aux::subcircuit {sizes variant name} {
 
 * reference and sinks
 XB0   IBIAS IBIAS VSS VSS $nu
-XT    T     TG    VSS VSS $nu m=$m_tail
-XM7   OUT   TG    VSS VSS $nu m=$m_out
+XT    T     TG    VSS VSS [kit::units $nu $m_tail]
+XM7   OUT   TG    VSS VSS [kit::units $nu $m_out]
 
 * Filter of the sinks' gate. The tail's noise moves the common source, and
 * the gate capacitance of the VREF_F-side input passes it to VREF_F, which
@@ -258,7 +258,7 @@ XM4   B     A     VDD VDD $mirror
 * second stage and compensation
 XM6   OUT   B     VDD VDD $drive
 XRZ   B     C     VSS     ${prefix}res_high_po w=1.41 l=$l_zero
-XCC   C     OUT   ${prefix}cap_mim_m3_1 w=$cc_side l=$cc_side m=$cc_m
+XCC   C     OUT   [kit::units "${prefix}cap_mim_m3_1 w=$cc_side l=$cc_side" $cc_m]
 
 .ends $name}]
 }

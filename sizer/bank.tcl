@@ -431,8 +431,8 @@ proc bank::netlist {sizes} {
             [format "%-5s %-5s %-5s %-5s %-4s %s" XT${bit}N VG B$bit T$bit VSS [card nfet_01v8 {*}$tg]] \
             [format "%-5s %-5s %-5s %-5s %-4s %s" XT${bit}P VG NB$bit T$bit VDD [card pfet_01v8 {*}$tg]] \
             [format "%-5s %-5s %-5s %-5s %-4s %s" XS$bit T$bit NB$bit VSS VSS [card nfet_01v8 {*}$vss]] \
-            [format "%-5s %-5s %-5s %s m=%d" XC$bit T$bit CMP \
-                "sky130_fd_pr__cap_mim_m3_1 w=$side l=$side" [expr {1 << $bit}]]] \n]
+            [format "%-5s %-5s %-5s %s" XC$bit T$bit CMP \
+                [kit::units "sky130_fd_pr__cap_mim_m3_1 w=$side l=$side" [expr {1 << $bit}]]]] \n]
     }
 
     return [string trimleft [subst {

@@ -601,16 +601,16 @@ proc bias::netlist {sizes} {
 .subckt bias VDD VSS VREF VREF_F IB_A0 IB_OA1 IB_OA2 VGA
 
 * beta multiplier, N2 in its own p-well on NR
-XN1   VN    VN    VSS   VSS $core m=$m_n1
-XN2   VP    VN    NR    NR  $core m=$m_n2
+XN1   VN    VN    VSS   VSS [kit::units $core $m_n1]
+XN2   VP    VN    NR    NR  [kit::units $core $m_n2]
 XRR   NR    VSS   VSS       $res l=$l_rref
 XP1   VP    VP    VDD   VDD $card(p_unit)
 XP2   VN    VP    VDD   VDD $card(p_unit)
 
 * outputs to the amplifiers
-XIA0  IB_A0  VP   VDD   VDD $card(p_unit) m=$m_out
-XIO1  IB_OA1 VP   VDD   VDD $card(p_unit) m=$m_out
-XIO2  IB_OA2 VP   VDD   VDD $card(p_unit) m=$m_out
+XIA0  IB_A0  VP   VDD   VDD [kit::units $card(p_unit) $m_out]
+XIO1  IB_OA1 VP   VDD   VDD [kit::units $card(p_unit) $m_out]
+XIO2  IB_OA2 VP   VDD   VDD [kit::units $card(p_unit) $m_out]
 
 * start-up
 XSP   SU    VSS   VDD   VDD $card(pullup)
@@ -625,12 +625,12 @@ XRC2  VC    VSS   VSS       $res l=$l_div
 
 * low-current line
 $divider
-XPL   VL    VL    VDD   VDD $card(p_low) m=$m_low
+XPL   VL    VL    VDD   VDD [kit::units $card(p_low) $m_low]
 
 * replica of M_a, all in one p-well on VC
 XPY   VGA   VL    VDD   VDD $card(p_low)
 XPG   GF    VL    VDD   VDD $card(p_low)
-XPX   VX    VL    VDD   VDD $card(p_low) m=[expr {$m_x - 1}]
+XPX   VX    VL    VDD   VDD [kit::units $card(p_low) [expr {$m_x - 1}]]
 $r_x
 XMG   GF    GF    VX    VC  $unit
 XMF   VGA   GF    VD    VC  $unit
@@ -641,14 +641,14 @@ XCG   VSS   VGA   VSS   VSS $mos w=$cg_side l=$cg_side
 XPK   K2    VL    VDD   VDD $card(p_low)
 XNK2  K2    K2    K1    VSS $card(n_low)
 XNK1  K1    K1    VSS   VSS $card(n_low)
-XNS2  VC    K2    KS    VSS $card(n_low) m=[expr {$m_x + 1}]
-XNS1  KS    K1    VSS   VSS $card(n_low) m=[expr {$m_x + 1}]
+XNS2  VC    K2    KS    VSS [kit::units $card(n_low) [expr {$m_x + 1}]]
+XNS1  KS    K1    VSS   VSS [kit::units $card(n_low) [expr {$m_x + 1}]]
 
 * Power-on pulse, which holds VREF_F on VREF until A0 and the servo have
 * settled. It is timed from the start of the reference, so it covers supply
 * ramps up to a few tens of us.
-XPT   PT    VL    VDD   VDD $card(p_low) m=$m_por
-XCT   PT    VSS   ${prefix}cap_mim_m3_1 w=$ct_side l=$ct_side m=$ct_m
+XPT   PT    VL    VDD   VDD [kit::units $card(p_low) $m_por]
+XCT   PT    VSS   [kit::units "${prefix}cap_mim_m3_1 w=$ct_side l=$ct_side" $ct_m]
 XI1P  POR   PT    VDD   VDD $card(inv_p)
 XI1N  POR   PT    VSS   VSS $card(inv_n)
 XI2P  PORB  POR   VDD   VDD $card(inv_p)
@@ -659,7 +659,7 @@ XSWN  VREF  POR   VREF_F VSS $card(switch_n)
 XSWP  VREF  PORB  VREF_F VDD $card(switch_p)
 XPRA  VREF  VREF  VREF_F VREF_F ${prefix}nfet_01v8_lvt w=$pr_w l=$pr_l
 XPRB  VREF_F VREF_F VREF VREF   ${prefix}nfet_01v8_lvt w=$pr_w l=$pr_l
-XCF   VSS   VREF_F VSS  VSS $mos w=$cf_w l=$c_l m=$cf_m
+XCF   VSS   VREF_F VSS  VSS [kit::units "$mos w=$cf_w l=$c_l" $cf_m]
 
 .ends bias
 }]]

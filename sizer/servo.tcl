@@ -245,16 +245,16 @@ $r1
 
 * Current reducer, M_a and M_b in one p-well on RS. C_RA is placed across
 * M_a and returns to RS, so no stimulus current reaches VREF_F.
-XMA   RA    VGA   RS    RS  $unit m=$n
+XMA   RA    VGA   RS    RS  [kit::units $unit $n]
 XMB   RB    VGA   RS    RS  $unit
-XCRA  RA    RS    ${prefix}cap_mim_m3_1 w=$cra_side l=$cra_side m=$cra_m
+XCRA  RA    RS    [kit::units "${prefix}cap_mim_m3_1 w=$cra_side l=$cra_side" $cra_m]
 
 * OA_1 holds RA and OA_2 holds RB, both on VREF_F
 XOA1  VREF_F RA   RS    IB_OA1 VDD VSS aux_amp_oa1
 XOA2  VREF_F RB   VINT  IB_OA2 VDD VSS aux_amp_oa2
 
 * integrator, top plate on RB
-XC1   RB    VINT  ${prefix}cap_mim_m3_1 w=$c1_side l=$c1_side m=$c1_m
+XC1   RB    VINT  [kit::units "${prefix}cap_mim_m3_1 w=$c1_side l=$c1_side" $c1_m]
 
 .ends servo
 }]]

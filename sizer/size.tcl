@@ -471,7 +471,7 @@ proc sizer::main {argv} {
     set texts [dict create \
         tia_amp.spice [amplifier::netlist $amp] \
         aux_amp.spice [aux::netlist $aux]]
-    write_all $output [dict create \
+    set files [dict create \
         sizes.tcl             [sizes_text $sizes] \
         pseudo_resistor.spice [pseudo_resistor::netlist $width $length $cz_side] \
         tia_amp.spice         [dict get $texts tia_amp.spice] \
@@ -486,6 +486,18 @@ proc sizer::main {argv} {
                                   [aux_report $targets $sizes $corners] \
                                   [prediction_report $targets $sizes $corners $texts [file join $run_folder predictions]] \
                                   [bias_report $targets $sizes] [bank::report $bank]] \n\n]]
+
+    # mult beside m on every parallel device
+    dict for {name text} $files {
+        if {[file extension $name] ne ".spice"} {
+            continue
+        }
+        set misses [kit::unit_mismatches $text]
+        if {[llength $misses] > 0} {
+            error "$name has mult unequal to m on: [join $misses {; }]"
+        }
+    }
+    write_all $output $files
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -190,7 +190,7 @@ test bank-5.1 {the cell has its ports in order} -body {
 test bank-5.2 {fifteen units in groups of 1, 2, 4 and 8, top plates switched, bottom plates on CMP} -body {
     set groups {}
     foreach {- top bottom side length count} [regexp -all -inline -line \
-        {^X\S+\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+) m=(\d+)$} $netlist] {
+        {^X\S+\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+) m=(\d+) mult=\5$} $netlist] {
         lappend groups [list $top $bottom $count [expr {$side == [dict get $sizes bank.side] && $length == $side}]]
     }
     set groups

@@ -60,7 +60,7 @@ test bias-1.3 {every element of the cell is a kit device} -body {
 test bias-1.4 {M_a, R1 and the reference resistor's copy in the operating-point bench match the sizes} -body {
     set bench [read_file bench/bias_op.sp]
     set n [format %g [targets::positive $targets servo.n]]
-    list [regexp -line "^xma .* w=[dict get $sizes bias.ma_w] l=[dict get $sizes bias.ma_l] m=$n\$" $bench] \
+    list [regexp -line "^xma .* w=[dict get $sizes bias.ma_w] l=[dict get $sizes bias.ma_l] m=$n mult=$n\$" $bench] \
          [llength [regexp -all -line -inline "^xr1\[a-z\] .* w=[dict get $sizes bias.w_res] l=[dict get $sizes bias.l_r1]\$" $bench]] \
          [regexp -line "^xrr .* w=[dict get $sizes bias.w_res] l=[dict get $sizes bias.l_rref]\$" $bench]
 } -result [list 1 [dict get [committed_sizes] bias.n_r1] 1]

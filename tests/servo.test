@@ -246,7 +246,7 @@ test servo-7.1 {C_RA returns to RS, both OAs take VREF_F, M_a is N units} -body 
     set text [read_file netlist/servo.spice]
     list [regexp -line {^XCRA +RA +RS } $text] [regexp -line {^XOA1 +VREF_F +RA +RS } $text] \
         [regexp -line {^XOA2 +VREF_F +RB +VINT } $text] \
-        [regexp -line "^XMA .* m=[dict get $sizes servo.n]\$" $text]
+        [regexp -line "^XMA .* m=[dict get $sizes servo.n] mult=[dict get $sizes servo.n]\$" $text]
 } -result {1 1 1 1}
 
 test servo-7.2 {R1 is drawn in equal segments that add up to 230 kOhm} -body {

@@ -1,5 +1,5 @@
 #==============================================================================
-# sizer.test   pseudo-resistor choice, netlist rebuild, bad input
+# sizer.test   pseudo-resistor choice, netlists, bad input
 #==============================================================================
 
 source [file join [pwd] tests common.tcl]
@@ -108,6 +108,59 @@ test sizer-3.4 {a missing target fails and names it} -body {
 test sizer-3.5 {a missing output folder is refused} -body {
     exec tclsh sizer/size.tcl sizer/targets/channel.txt signoff/channel.limits.toml [file join $folder nowhere] [file join $folder run5]
 } -returnCodes error -match glob -result {*output folder*does not exist*}
+
+#------------------------------------------------------------------------------
+# Parallel units
+#------------------------------------------------------------------------------
+
+test sizer-5.1 {every parallel kit device in the committed netlists carries mult equal to m} -body {
+    set misses {}
+    set parallel 0
+    foreach path [lsort [glob netlist/*.spice]] {
+        set text [read_file $path]
+        lappend misses {*}[kit::unit_mismatches $text]
+        incr parallel [llength [regexp -all -line -inline {^X.* m=([2-9]|[1-9]\d+)\y} $text]]
+    }
+    list $misses [expr {$parallel > 30}]
+} -result {{} 1}
+
+test sizer-5.2 {equal m and mult pass, as do a lone m=1 and an own cell with m} -body {
+    kit::unit_mismatches [join {
+        "XMA   RA RS RS RS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=24 mult=24"
+        "XC1   RB VINT sky130_fd_pr__cap_mim_m3_1 w=22.45 l=22.45 m=4 mult=4"
+        "XC0   T0 CMP sky130_fd_pr__cap_mim_m3_1 w=3.41 l=3.41 m=1"
+        "XOA1  VREF_F RA RS IB_OA1 VDD VSS aux_amp_oa1 m=2"
+        "* XMB RB VGA RS RS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=24"
+    } \n]
+} -result {}
+
+test sizer-5.3 {mult one short of m or one over it fails, in either case of the keys} -body {
+    kit::unit_mismatches [join {
+        "XMA RA RS RS RS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=24 mult=23"
+        "XMB RA RS RS RS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=23 mult=24"
+        "XMC RA RS RS RS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 M=24 MULT=25"
+    } \n]
+} -result {{XMA RA RS RS RS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=24 mult=23} {XMB RA RS RS RS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=23 mult=24} {XMC RA RS RS RS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 M=24 MULT=25}}
+
+test sizer-5.4 {m alone, mult alone and mult on a continuation line are read} -body {
+    kit::unit_mismatches [join {
+        "XC1 RB VINT sky130_fd_pr__cap_mim_m3_1 w=22.45 l=22.45 m=4"
+        "XCF VSS VREF_F VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 mult=7"
+        "XT  T TG VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=4"
+        "+ mult = 4"
+    } \n]
+} -result {{XC1 RB VINT sky130_fd_pr__cap_mim_m3_1 w=22.45 l=22.45 m=4} {XCF VSS VREF_F VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 mult=7}}
+
+test sizer-5.5 {a garbled m, a line without a device and an unknown kit device are refused} -body {
+    lmap line {
+        "XMA RA RS RS RS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m={n} mult=24"
+        "XMA RA RS RS RS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=24 mult=0"
+        "XMA m=2"
+        "XMA RA RS RS RS sky130_fd_pr__nokit w=1 l=2 m=2 mult=2"
+    } {
+        catch {kit::unit_mismatches $line}
+    }
+} -result {1 1 1 1}
 
 #------------------------------------------------------------------------------
 # Second simulation

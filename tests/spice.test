@@ -103,6 +103,60 @@ test spice-4.4 {a large MIM splits into equal units of 25 um or less} -body {
 } -result {24.61 5}
 
 #------------------------------------------------------------------------------
+# Parallel units
+#------------------------------------------------------------------------------
+
+test spice-5.1 {every kit device of the channel takes mult, its own cells do not} -body {
+    lmap device {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt cap_mim_m3_1 res_xhigh_po res_high_po aux_amp_oa1} {
+        kit::takes_mult [expr {$device eq "aux_amp_oa1" ? $device : "sky130_fd_pr__$device"}]
+    }
+} -result {1 1 1 1 1 1 1 0}
+
+test spice-5.2 {units carry mult equal to m on kit devices, m alone on own cells} -body {
+    list [kit::units "sky130_fd_pr__nfet_01v8_lvt w=1 l=2" 24] \
+         [kit::units "sky130_fd_pr__cap_mim_m3_1 w=3.41 l=3.41" 1] \
+         [kit::units aux_amp_oa1 2]
+} -result {{sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=24 mult=24} {sky130_fd_pr__cap_mim_m3_1 w=3.41 l=3.41 m=1 mult=1} {aux_amp_oa1 m=2}}
+
+test spice-5.3 {a count of units that is not a whole number of 1 or more is refused} -body {
+    lmap count {0 2.5 x {}} {
+        catch {kit::units "sky130_fd_pr__nfet_01v8_lvt w=1 l=2" $count}
+    }
+} -result {1 1 1 1}
+
+test spice-5.4 {a device the kit lacks is refused} -body {
+    kit::units "sky130_fd_pr__nokit w=1 l=2" 2
+} -returnCodes error -match glob -result {*kit has no subcircuit sky130_fd_pr__nokit*}
+
+test spice-5.5 {a card without a device is refused} -body {
+    kit::units "  " 2
+} -returnCodes error -match glob -result {*names no device*}
+
+# M_a's unit at m=24 in three groups of 40 per run, over seeds 1 to 20, so
+# each spread is pooled over 800 devices and the ratio is known to about
+# 4 %. mult should bring the spread to 1/sqrt(24) = 0.204 of m alone. The
+# band of 0.8 to 1.2 times that refuses a missing mult (1.0), a doubled
+# one (0.707) and a halved one (1.41).
+set units_tt [spice::corner [spice::corners signoff/channel.limits.toml] tt]
+set units_sums {0.0 0.0 0.0}
+for {set seed 1} {$seed <= 20} {incr seed} {
+    set log [spice::bench tests/cases/mult_spread.sp {} $units_tt [file join $folder spread_$seed] {} $seed]
+    set values [spice::values $log {spread_alone spread_units spread_doubled}]
+    set units_sums [lmap sum $units_sums name {spread_alone spread_units spread_doubled} {
+        expr {$sum + [dict get $values $name] ** 2}
+    }]
+}
+lassign [lmap sum $units_sums {expr {sqrt($sum / 20.0)}}] spread_alone spread_units spread_doubled
+
+test spice-5.6 {mult equal to m cuts the current spread of 24 units to 1/sqrt(24)} -body {
+    set nominal [expr {1.0 / sqrt(24.0)}]
+    set ratio [expr {$spread_units / $spread_alone}]
+    set doubled [expr {$spread_doubled / $spread_alone}]
+    list [expr {$ratio >= 0.8 * $nominal && $ratio <= 1.2 * $nominal}] \
+         [expr {$doubled >= 0.8 * $nominal && $doubled <= 1.2 * $nominal}]
+} -result {1 0}
+
+#------------------------------------------------------------------------------
 # Printed values
 #------------------------------------------------------------------------------
 

@@ -16,7 +16,7 @@ x2   ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 * M_a and M_b with RA, RB and RS together at VREF, RS driven
 ers  rs  0 vref 0 1
 vrs  rs  ra dc 0 ac 1
-xma  ra vga ra ra sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=25
+xma  ra vga ra ra sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=25 mult=25
 
 .control
 op
