@@ -310,3 +310,86 @@ band edges.
        is about +3, so the channel oscillates or peaks in mid-band.
      - The RA capacitor returns to RS, across M_a, and no stimulus current
        flows into VREF_F.
+
+4. Cases of the third review
+============================
+
+The third review of the plan, before the layouts, brought the cases below.
+Each was reworked on the committed netlists before it was closed. The
+state of the halved input pair (L10) was read back from ngspice with the
+earlier start: OUT at 1.620 V, VG at 0.126 V and VINT at 0 V, with RN2 at
+2.69 V and RN3 at −1.07 V. The clamps of the bench put less than 2 pA into
+RA, RB and RS, and VG has none, but the clamps on RN2 and RN3 carried
+0.64 A each through the third segment of R1. The body of the kit's
+res_xhigh_po is a voltage-dependent expression that turns negative above
+about 127 V across it, and the model's inner nodes of that segment sat
+near ±80 V. Without the clamps there is no path for that current, so the
+state is a false solution of the bench and not a DC state of the circuit.
+With the checked start the copy gives 22.3 MHz at the cold corner against
+21.4 MHz for the whole pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - L6
+     - high
+     - The channel benches started from nodesets and clamps on R1's inner
+       model nodes, which extraction does not keep. With a start on the
+       ports alone 5 of 12 offset cases failed, and mismatch samples that
+       CI never ran landed on states held by the clamps (−807 mV at slow,
+       −1868 mV at cold).
+     - The start stands on labelled nets only: OUT, VG, VREF_F, RA, RB,
+       RS, R1's joints and VINT (bench/channel_start.inc). Every channel
+       bench checks its operating point before each analysis
+       (bench/channel_op.inc): VREF_F within 1 mV of VREF, |V(VINT) − V(VG)|
+       at most 0.45 V, RB within 0.1 mV of RS, because M_b's drain has no
+       other DC path, and no clamp above 1 pA. It runs at gmin 1e-15 and
+       reltol 1e-4, because ngspice's 1e-12 S across each junction pulled
+       VREF_F by up to 1.25 mV at the cold corner and a reltol of 1e-3 by
+       0.32 mV at tt. Where the check fails, source stepping alone and then
+       the default gmin are tried, and a run with no true state fails.
+       ngspice's transient fallback is switched off.
+     - tests/start.test: the check's limits on a stand-in, the start equal
+       to the earlier one at every corner and leakage, VREF_F within 10 µV
+       of its value at reltol 1e-6, and the four offset samples and the
+       loop sample of the case.
+   * - L8
+     - medium
+     - signoff draws a row's samples at the typical corner only, so
+       phase_margin and offset never ran at slow, fast or cold.
+     - Own rows phase_margin_corners and offset_corners with the same
+       figure and limit and no samples, at all four corners. The faults
+       cz_quarter and ma_equal_mb are aimed at the corner row as well.
+     - Rows phase_margin_corners and offset_corners; fault entries
+       cz_quarter_corners and ma_equal_mb_corners.
+   * - L10
+     - medium
+     - A copy with the input pair at half width landed on OUT = 1.620 V at
+       the cold corner on one machine and on the normal state on another.
+     - A false state of the bench, as read above. The channel must leave a
+       real second state by itself: VG held at either rail for 10 µs, and a
+       power-up ramp, end within 1 mV of the operating point at every
+       corner.
+     - Rows overload_recovery and startup_end; listed miss channel-3.2,
+       which now prints one figure or says that its run failed.
+   * - L12
+     - low
+     - The kit scales a device's mismatch by its own mult, while the
+       netlists multiplied with ngspice's m alone, so M_a with m = 24 drew
+       the mismatch of one unit.
+     - The sizer writes mult equal to m on every kit device drawn as
+       parallel units, through one writer, and refuses a netlist where
+       they differ. In runs of 30 samples at tt with signoff sim, made
+       before the checked start of L6 and leaving out the five runs that
+       then landed on false states, the phase margin's least value at
+       ±3.5 nA rose from 56.1° to 58.0°, and the offset's sigma moved from
+       2.71 to 2.66 mV.
+     - tests/sizer.test and tests/spice.test, with a deck of 40 units at
+       m = 24 whose spread with mult is 0.20 of the spread without
+       (1/√24 = 0.204).

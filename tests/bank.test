@@ -242,9 +242,10 @@ test bank-5.4 {codes 5 and 10 put the set groups on VG and the clear ones on VSS
 # capacitance on the top plate, so it lies above omega R C^2 and, for these
 # switches, below 1.6 times that. A factor of 2 in either, or CMP driven in
 # phase, falls outside.
-# The stand-in has no servo, so the channel's operating-point start is left out.
+# The stand-in has no servo, so the channel's operating-point start and its
+# check are left out.
 set deck [write_file [file join $folder residual.sp] \
-    "[string map {".include channel_start.inc\n" ""} [read_file bench/residual.sp]]\n.param ce=300f\n"]
+    "[string map {".include channel_start.inc\n" "" ".include channel_op.inc\n" ""} [read_file bench/residual.sp]]\n.param ce=300f\n"]
 set log [spice::bench $deck {tests/cases/residual_channel.spice netlist/comp_bank.spice} $cold [file join $folder bench]]
 write_file [file join $folder bench run.log] $log
 set table [residual_figures::read_log [file join $folder bench run.log]]
