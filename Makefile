@@ -9,7 +9,7 @@ CONFIG  := signoff/channel.toml
 CELLS   := pseudo_resistor
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tables flicker-check sizes layout digital verilog signoff unit test clean FORCE
+.PHONY: all tables flicker-check supply-events sizes layout digital verilog signoff unit test clean FORCE
 
 all: tables sizes layout digital signoff
 
@@ -45,6 +45,25 @@ $(FLICKER): build/gmid/flicker/%.txt: FORCE
 	tclsh gmid/flicker_check.tcl check $(word 1,$(subst ., ,$*)) $(word 2,$(subst ., ,$*)) gmid/tables/$*.txt build/gmid/flicker/$* $@
 
 FORCE:
+
+#------------------------------------------------------------------------------
+# Supply events
+#------------------------------------------------------------------------------
+
+# A 10 ms ramp and two brown-outs at every corner, outside CI
+EVENT_CORNERS := tt slow fast cold
+EVENT_KINDS   := ramp_10ms dip_1v0 dropout_1ms
+EVENTS        := $(foreach corner,$(EVENT_CORNERS),$(foreach kind,$(EVENT_KINDS),build/events/$(corner).$(kind).txt))
+
+supply-events: build/events/table.txt
+	cat $<
+
+build/events/table.txt: $(EVENTS) bench/supply_events.tcl
+	tclsh bench/supply_events.tcl table $@ $(EVENTS)
+
+build/events/%.txt: bench/supply_events.sp bench/supply_events.tcl bench/channel_start.inc bench/channel_op.inc $(wildcard netlist/*.spice)
+	mkdir -p build/events
+	tclsh bench/supply_events.tcl run $(word 1,$(subst ., ,$*)) $(word 2,$(subst ., ,$*)) $@
 
 #------------------------------------------------------------------------------
 # Sizing and netlists

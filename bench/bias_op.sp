@@ -17,7 +17,7 @@ xa0  a0 a0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 xo1  o1 o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 xo2  o2 o2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 
-xbias vdd vss vref vref_f ib_a0 ib_oa1 ib_oa2 vga bias
+xbias vdd vss vref vref_f vref_f1 ib_a0 ib_oa1 ib_oa2 vga bias
 
 * M_a as in the servo, source and p-well on RS held at VREF, and R1 beside
 * it in its segments. The unit and R1 must match bias.ma_w, bias.ma_l,

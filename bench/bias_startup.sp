@@ -17,17 +17,17 @@ xa0  a0 a0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 xo1  o1 o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 xo2  o2 o2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 
-xbias vdd vss vref vref_f ib_a0 ib_oa1 ib_oa2 vga bias
+xbias vdd vss vref vref_f vref_f1 ib_a0 ib_oa1 ib_oa2 vga bias
 
 .control
-tran 0.1u 300u
+tran 0.1u 1m
 
-* settled values at the end of the run
-meas tran ia0_end  find i(va0) at=300u
-meas tran ioa1_end find i(vo1) at=300u
-meas tran ioa2_end find i(vo2) at=300u
-meas tran vref_end find v(vref) at=300u
-meas tran vga_end  find v(vga)  at=300u
+* settled values at the end of the run, after the release of VREF_F
+meas tran ia0_end  find i(va0) at=1m
+meas tran ioa1_end find i(vo1) at=1m
+meas tran ioa2_end find i(vo2) at=1m
+meas tran vref_end find v(vref) at=1m
+meas tran vga_end  find v(vga)  at=1m
 
 * last entry into 1 % of each current
 let error_a0  = abs(i(va0) / ia0_end - 1)
@@ -41,7 +41,7 @@ meas tran t_ioa2 when error_oa2=0.01 fall=last
 * of ms to reach, so its last entry into 10 mV shows the power-on short
 let error_f = abs(v(vref_f) - vref_end)
 meas tran t_vref_f when error_f=0.01 fall=last
-meas tran t_por when v(xbias.por)=0.9 fall=1
+meas tran t_por when v(xbias.por)=0.9 fall=last
 
 * VGA within 1 mV, about 3 % of R(M_a)
 let error_g = abs(v(vga) - vga_end)

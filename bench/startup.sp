@@ -4,8 +4,9 @@ Channel start-up
 *==============================================================================
 
 * The settled value is the operating point at the final supply, not the
-* end of the run, so a slow tail after the run still counts.
-.param vdd=1.8 ileak=4n tramp=10u tstop=400u
+* end of the run, so a slow tail after the run still counts. The run goes
+* on 1 ms past the ramp, beyond the release of VREF_F at every corner.
+.param vdd=1.8 ileak=4n tramp=10u tstop={tramp + 1m}
 .csparam ramp={tramp}
 .csparam stop={tstop}
 

@@ -9,7 +9,7 @@ Channel supply current
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-xbias vdd vss vref vref_f ib0 ib1 ib2 vga bias
+xbias vdd vss vref vref_f vref_f1 ib0 ib1 ib2 vga bias
 
 * A0 with DC feedback through 1 GOhm and its 2 pF load
 rfb  out vg 1g

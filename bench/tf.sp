@@ -8,6 +8,12 @@ Channel transfer function
 .param vdd=1.8 ileak=0 ctest=0.3p
 .csparam supply={vdd}
 
+* C_F as drawn (amp.cf_side in netlist/sizes.tcl), at the corner's MIM
+* density and edge, for the gain that the test capacitor should give
+.param cf_side=7.60
+.csparam cf_corner={sw_cap_mim_ca * pow(cf_side + sw_cap_mim_dw * 1e6, 2)}
+.csparam c_test={ctest}
+
 * supplies and code
 vdd   vdd   0 {vdd}
 vss   vss   0 0
@@ -44,7 +50,14 @@ foreach case 1 2
   let half = mid / sqrt(2)
   meas ac bw_hz when gain=$&half fall=last
   let peaking_db = 20 * log10(top / mid)
-  print peaking_db
+
+  * gain at 1 MHz against C_test / C_F, and VREF_F's share of OUT there
+  let gain_error_pct = (mid * cf_corner / c_test - 1) * 100
+  let share = mag(v(xchannel.vref_f)) / gain
+  meas ac share_1m find share at=1meg
+  let vref_f_share_pct = share_1m * 100
+  let cf_ff = cf_corner * 1e15
+  print peaking_db gain_error_pct vref_f_share_pct cf_ff
 end
 .endc
 .end

@@ -12,7 +12,7 @@ vdd  vdd 0 {vdd}
 vss  vss 0 0
 
 * bias cell, the OA outputs into reference diodes as in the amplifiers
-xbias vdd vss vref vref_f ib_a0 ib_oa1 ib_oa2 vga bias
+xbias vdd vss vref vref_f vref_f1 ib_a0 ib_oa1 ib_oa2 vga bias
 xo1  ib_oa1 ib_oa1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 xo2  ib_oa2 ib_oa2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 

@@ -11,14 +11,45 @@ holds the operating notes that the schematic benches already fix.
 1.1 Supply ramp
 ---------------
 
-The power-on pulse shorts VREF_F to VREF for 70 to 100 µs from the start of
-the reference, so that A0 and the servo settle before the filter is
-released. Supply ramps up to 50 µs are covered: OUT is within 10 mV of its
-settled value 88 to 111 µs after a 50 µs ramp at the four corners (row
-startup_ramp, signoff run of the schematic). A slower ramp releases VREF_F
-before A0 has settled. After a 1 ms ramp VREF_F is still 60 mV off VREF at
-3 ms at the slow corner, and the filter needs milliseconds to seconds to
-restore it.
+VREF_F and VREF_F1 are shorted to VREF while the supply comes up, so that
+A0 and the servo settle before the filters are released. A supply detector
+in the bias cell trips when VDD passes the V_GS of a pMOS and an nMOS diode
+in series, and a delay then runs on the timing capacitor before the short
+opens. The detector re-arms whenever VDD falls below its threshold. The
+sizer's figures at each corner's own supply are given below (netlist/report.txt).
+
+==========  ==========  ==========  ==========  ==========  =====
+Figure      tt          slow        fast        cold        Unit
+==========  ==========  ==========  ==========  ==========  =====
+Threshold   1.45        1.30        1.30        1.53        V
+Delay       650         549         569         675         µs
+==========  ==========  ==========  ==========  ==========  =====
+
+In ngspice on a 1 ms ramp (bench/detector.sp, in the same report) the
+threshold reads 1.38 V at tt, 1.24 V at slow, 1.22 V at fast and 1.47 V at
+cold, and the delay 487 to 562 µs. A ramp is covered as long as the delay
+outlasts the part of the ramp above the threshold. That holds for ramps up
+to about 1.3 ms at the fast corner, 2.1 ms at slow, 2.4 ms at tt and 6 ms at
+cold. OUT then settles within 10 mV of its operating point as the rows
+startup and startup_ramp give, after ramps of 10 µs, 50 µs and 1 ms.
+
+A 10 ms ramp is not covered. The short opens while VDD is still rising, and
+VREF_F and VREF_F1, which only their pseudo-resistors then hold, lag VREF
+by tens of mV. Brown-outs re-arm the detector and recover like a power-up.
+The table gives ``make supply-events -j3`` on the committed netlists of
+this section: the settling from the end of each event, where VDD is back at
+its level, or how far OUT still is from its operating point 2 ms after the
+end of a 10 ms ramp. In the dip VDD falls to 1.0 V for 100 µs, and in the
+drop to 0 V for 1 ms. After each brown-out OUT ends within 0.32 mV of its
+operating point.
+
+=====  ===========  ===========  =============  ===========
+Event  tt           slow         fast           cold
+=====  ===========  ===========  =============  ===========
+10 ms  899 mV off   809 mV off   314 mV off     34.5 mV off
+dip    88 µs        69 µs        52 µs          114 µs
+drop   76 µs        53 µs        39 µs          97 µs
+=====  ===========  ===========  =============  ===========
 
 1.2 Compensation unit
 ---------------------

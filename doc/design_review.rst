@@ -378,6 +378,20 @@ With the checked start the copy gives 22.3 MHz at the cold corner against
        corner.
      - Rows overload_recovery and startup_end; listed miss channel-3.2,
        which now prints one figure or says that its run failed.
+   * - L11
+     - medium
+     - VREF_F is held at signal frequencies by its filter capacitor alone,
+       and OA_1's input pair coupled the ripple on RA into it, so VREF_F
+       carried 0.19 % of OUT at 1 MHz and A0 returned it with its noise
+       gain. Through a 0.3 pF test capacitor the gain at 1 MHz was 2.666
+       at tt against 0.3 pF / 120.1 fF = 2.498 (+6.7 %, +8 % at slow).
+     - OA_1 takes its own copy VREF_F1, filtered from VREF_F through a
+       second pseudo-resistor and a 5.25 pF MOS capacitor in the bias cell.
+       Both filters are shorted to VREF at power-on. The gain at 1 MHz is
+       held within 5 % of 0.3 pF / C_F, with C_F at the corner's MIM
+       density and edge, and the bench prints VREF_F's share of OUT.
+     - Row tf_gain at every corner and leakage; C_F of its bench against
+       the kit's formula by hand at every corner (tests/channel.test).
    * - L12
      - low
      - The kit scales a device's mismatch by its own mult, while the

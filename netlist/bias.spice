@@ -2,7 +2,7 @@
 * bias.spice   bias cell, written by the sizer
 *==============================================================================
 
-.subckt bias VDD VSS VREF VREF_F IB_A0 IB_OA1 IB_OA2 VGA
+.subckt bias VDD VSS VREF VREF_F VREF_F1 IB_A0 IB_OA1 IB_OA2 VGA
 
 * beta multiplier, N2 in its own p-well on NR
 XN1   VN    VN    VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 m=2 mult=2
@@ -60,22 +60,39 @@ XNK1  K1    K1    VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 XNS2  VC    K2    KS    VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=19 mult=19
 XNS1  KS    K1    VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=19 mult=19
 
-* Power-on pulse, which holds VREF_F on VREF until A0 and the servo have
-* settled. It is timed from the start of the reference, so it covers supply
-* ramps up to a few tens of us.
-XPT   PT    VL    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=2 mult=2
-XCT   PT    VSS   sky130_fd_pr__cap_mim_m3_1 w=23.62 l=23.62 m=2 mult=2
+* Supply detector. DY falls once VDD passes the V_GS of both diodes, where
+* the mirror of the stack outweighs one unit of the low-current line.
+XDP   DA    DA    VDD   VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XDN   DA    DA    VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XDM   DY    DA    VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=1 mult=1
+XDU   DY    VL    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
+
+* Delay, which starts when DY falls and holds VREF_F and VREF_F1 on VREF
+* until A0 and the servo have settled. DY resets the timing capacitor
+* whenever VDD is below the threshold.
+XPT1  PM    VL    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
+XPT2  PT    VL    PM    VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
+XCT   PT    VSS   sky130_fd_pr__cap_mim_m3_1 w=24.60 l=24.60 m=3 mult=3
+XRS   PT    DY    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
 XI1P  POR   PT    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 XI1N  POR   PT    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
 XI2P  PORB  POR   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 XI2N  PORB  POR   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
 
-* VREF_F filter, pseudo-resistor in deep n-well, shorted during the pulse
+* VREF_F filter, pseudo-resistor in deep n-well, shorted during the delay
 XSWN  VREF  POR   VREF_F VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
 XSWP  VREF  PORB  VREF_F VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5
 XPRA  VREF  VREF  VREF_F VREF_F sky130_fd_pr__nfet_01v8_lvt w=5.62 l=1
 XPRB  VREF_F VREF_F VREF VREF   sky130_fd_pr__nfet_01v8_lvt w=5.62 l=1
 XCF   VSS   VREF_F VSS  VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=7 mult=7
+
+* OA_1's own copy, VREF_F1, filtered again from VREF_F, so that OA_1 puts
+* no ripple of RA on A0's reference
+XSWN1 VREF  POR   VREF_F1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
+XSWP1 VREF  PORB  VREF_F1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5
+XPRC  VREF_F VREF_F VREF_F1 VREF_F1 sky130_fd_pr__nfet_01v8_lvt w=5.62 l=1
+XPRD  VREF_F1 VREF_F1 VREF_F VREF_F sky130_fd_pr__nfet_01v8_lvt w=5.62 l=1
+XCF1  VSS   VREF_F1 VSS  VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=7 mult=7
 
 .ends bias
 

@@ -2,7 +2,7 @@
 * servo.spice   DC servo with OA_1, OA_2 and the current reducer, written by the sizer
 *==============================================================================
 
-.subckt servo OUT VINT VREF_F VGA IB_OA1 IB_OA2 VDD VSS
+.subckt servo OUT VINT VREF_F VREF_F1 VGA IB_OA1 IB_OA2 VDD VSS
 
 * R1 from OUT to RA in equal segments
 XR11  OUT   RN1   VSS       sky130_fd_pr__res_xhigh_po w=0.69 l=18.23
@@ -16,8 +16,9 @@ XMA   RA    VGA   RS    RS  sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=24 mult=24
 XMB   RB    VGA   RS    RS  sky130_fd_pr__nfet_01v8_lvt w=1 l=2
 XCRA  RA    RS    sky130_fd_pr__cap_mim_m3_1 w=19.21 l=19.21 m=2 mult=2
 
-* OA_1 holds RA and OA_2 holds RB, both on VREF_F
-XOA1  VREF_F RA   RS    IB_OA1 VDD VSS aux_amp_oa1
+* OA_1 holds RA on its own filtered copy VREF_F1, and OA_2 holds RB on
+* VREF_F
+XOA1  VREF_F1 RA  RS    IB_OA1 VDD VSS aux_amp_oa1
 XOA2  VREF_F RB   VINT  IB_OA2 VDD VSS aux_amp_oa2
 
 * integrator, top plate on RB

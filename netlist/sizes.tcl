@@ -68,9 +68,12 @@ bias.pr_w                5.62
 bias.pr_l                1
 bias.cf_w                10
 bias.cf_m                7
+bias.pr1_w               5.62
+bias.cf1_m               7
 bias.cg_side             6.32
-bias.ct_side             23.62
-bias.ct_m                2
+bias.det_k               1
+bias.ct_side             24.60
+bias.ct_m                3
 bank.side                3.41
 bank.l_switch            0.15
 bank.w_tg0               7.00

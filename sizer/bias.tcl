@@ -16,7 +16,13 @@ namespace eval bias {
     # low-current line, ratios only
     variable p_low    {pfet_01v8_lvt 1 4}
     variable n_low    {nfet_01v8_lvt 1 4}
-    variable m_por    2
+
+    # Supply detector, a pMOS and an nMOS diode in series from VDD to VSS,
+    # whose nMOS is mirrored against one unit of the low-current line. Two
+    # units in series charge the timing capacitor, about half a unit.
+    variable det_p    {pfet_01v8 1 4}
+    variable det_n    {nfet_01v8 1 4}
+    variable reset    {nfet_01v8 0.42 1}
 
     # start-up, power-on pulse and VREF_F switch
     variable pullup   {pfet_01v8 0.42 20}
@@ -26,7 +32,7 @@ namespace eval bias {
     variable switch_n {nfet_01v8_lvt 1 0.5}
     variable switch_p {pfet_01v8_lvt 2 0.5}
 
-    # VREF_F pseudo-resistor length and MOS capacitor
+    # VREF_F and VREF_F1 pseudo-resistor length and MOS capacitor
     variable pr_l     1
     variable c_l      10
 
@@ -333,6 +339,86 @@ proc bias::replica {targets tables sizes vdd temp res i1 body_tc} {
 }
 
 #------------------------------------------------------------------------------
+# Supply detector
+#------------------------------------------------------------------------------
+
+# V_SG of the pMOS diode and V_GS of the nMOS diode at one current
+proc bias::stack_voltage {tables current} {
+    variable det_p
+    variable det_n
+    lassign $det_p p_device p_w p_l
+    lassign $det_n n_device n_w n_l
+    expr {[at_current [dict get $tables $p_device] $p_l [expr {$current / $p_w}] vgs_v] \
+        + [at_current [dict get $tables $n_device] $n_l [expr {$current / $n_w}] vgs_v]}
+}
+
+# The detector trips where the stack's current, mirrored k times, equals
+# the pull-up unit of the low-current line, whose V_SD is then about half
+# of VDD. Returns the threshold and the stack's current at vdd.
+proc bias::detector {tables k vdd i_unit} {
+    variable p_low
+    variable det_p
+    variable det_n
+    lassign $p_low device low_w low_l
+    set plvt [dict get $tables $device]
+    set id_w [expr {$i_unit / $low_w}]
+    set vsg [at_current $plvt $low_l $id_w vgs_v]
+    set v_det $vdd
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set i_pullup [expr {$i_unit * [pull $plvt $low_l $id_w [expr {$v_det / 2.0 - $vsg}]]}]
+        set v_det [stack_voltage $tables [expr {$i_pullup / $k}]]
+    }
+
+    # stack current at vdd, bisected within the rows of both tables
+    set low 0
+    set high 0
+    foreach spec [list $det_p $det_n] {
+        lassign $spec name width length
+        set currents [dict get [curve [dict get $tables $name] $length] id_w]
+        set low [expr {max($low, [lindex $currents 0] * $width)}]
+        set high [expr {$high == 0 ? [lindex $currents end] * $width : min($high, [lindex $currents end] * $width)}]
+    }
+    if {[stack_voltage $tables $high] < $vdd} {
+        error "the detector's stack takes more current at [format %.2f $vdd] V than its tables hold"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set i_det [expr {sqrt($low * $high)}]
+        if {[stack_voltage $tables $i_det] < $vdd} {
+            set low $i_det
+        } else {
+            set high $i_det
+        }
+    }
+    dict create v_det $v_det i_det $i_det
+}
+
+# table corners as gmid/corners.txt names them, each a dict of process and
+# temperature
+proc bias::table_corners {} {
+    set path [file join $::sizer_root gmid corners.txt]
+    if {![file readable $path]} {
+        error "table corners file $path is missing"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set corners {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(tt|ss|ff|sf|fs)\s+(-?[0-9.]+)\s} "$line " -> name process temp]} {
+            error "$path:$number: can't read '$line'"
+        }
+        lappend corners [dict create name $name process $process temp $temp]
+    }
+    return $corners
+}
+
+#------------------------------------------------------------------------------
 # Predictions
 #------------------------------------------------------------------------------
 
@@ -341,7 +427,6 @@ proc bias::replica {targets tables sizes vdd temp res i1 body_tc} {
 # describes them, falling about 0.25 % per kelvin.
 proc bias::predict {targets sizes corner {body_tc 0}} {
     variable pullup
-    variable m_por
     variable c_l
     variable c_inv
     foreach key {process vdd temp res cap} {
@@ -370,16 +455,18 @@ proc bias::predict {targets sizes corner {body_tc 0}} {
     # leaves the figure about a quarter low, a percent of the supply.
     lassign $pullup device pu_w pu_l
     set i_pullup [expr {[current_beyond [dict get $tables $device] 4 $vdd] * $pu_w * 4.0 / $pu_l}]
-    set i_line [expr {[dict get $replica i_stack] + ($m_x + 2) * $i_unit}]
-    set idd_own [expr {$i1 + $i2 + 2.0 * $i_div + $i_pullup + $i_line}]
+    set detector [detector $tables $det_k $vdd $i_unit]
+    set i_line [expr {[dict get $replica i_stack] + ($m_x + 3) * $i_unit}]
+    set idd_own [expr {$i1 + $i2 + 2.0 * $i_div + $i_pullup + $i_line + [dict get $detector i_det]}]
 
-    # power-on pulse, ending near VDD/2 on the timing capacitor
+    # delay after the threshold, until the timing capacitor reaches VDD/2
     lassign [kit::mim [dict get $corner cap]] ca dw
-    set t_por [expr {$ct_m * $ca * pow($ct_side + $dw, 2) * $vdd / 2.0 / ($m_por * $i_unit)}]
+    set t_delay [expr {$ct_m * $ca * pow($ct_side + $dw, 2) * $vdd / 2.0 / ($i_unit / 2.0)}]
 
-    # VREF_F filter, both pseudo-resistor devices at zero bias
-    set g_pr [expr {2.0 * $pr_w * [at_gate [dict get $tables nfet_01v8_lvt] $pr_l 0 gch_w]}]
-    set tau [expr {$c_inv * $cf_w * $c_l * $cf_m / $g_pr}]
+    # VREF_F and VREF_F1 filters, both pseudo-resistor devices at zero bias
+    set g_w [at_gate [dict get $tables nfet_01v8_lvt] $pr_l 0 gch_w]
+    set tau [expr {$c_inv * $cf_w * $c_l * $cf_m / (2.0 * $pr_w * $g_w)}]
+    set tau1 [expr {$c_inv * $cf_w * $c_l * $cf1_m / (2.0 * $pr1_w * $g_w)}]
 
     dict create \
         i_ref    $i2 \
@@ -398,8 +485,11 @@ proc bias::predict {targets sizes corner {body_tc 0}} {
         r1       [dict get $replica r1] \
         ma_ratio [dict get $replica ma_ratio] \
         vgs_ma   [dict get $replica vgs_ma] \
-        t_por    $t_por \
-        tau_filt $tau
+        v_det    [dict get $detector v_det] \
+        i_det    [dict get $detector i_det] \
+        t_delay  $t_delay \
+        tau_filt $tau \
+        tau_filt1 $tau1
 }
 
 # Netlist lines of count equal resistor segments in series from one node to
@@ -435,7 +525,7 @@ proc bias::vga_resistance {sizes corner folder} {
     set card "sky130_fd_pr__$device w=$load_w l=$load_l"
     set lines [list "VGA output resistance" {*}[spice::model_lines $corner] ".temp [dict get $corner temp]" \
         [bias::netlist $sizes] "vdd vdd 0 [dict get $corner vdd]" \
-        "xbias vdd 0 vref vref_f ib0 ib1 ib2 vga bias" \
+        "xbias vdd 0 vref vref_f vref_f1 ib0 ib1 ib2 vga bias" \
         "x0 ib0 ib0 0 0 $card" "x1 ib1 ib1 0 0 $card" "x2 ib2 ib2 0 0 $card" \
         "iac 0 vga dc 0 ac 1" .control op "ac lin 1 10 10" "let r_vga = mag(v(vga))" "print r_vga" .endc .end]
     dict get [spice::values [spice::run $folder vga [join $lines \n]] r_vga] r_vga
@@ -461,11 +551,11 @@ proc bias::whole {value message} {
 proc bias::size {targets} {
     variable w_core
     variable stack
-    variable m_por
     variable pr_l
     variable c_l
     variable c_inv
-    foreach name {vdd i_ref i_out l_ref gm_id_ref k_ref w_res i_div i_unit ma_w ma_l ma_ratio c_filt tau_filt t_por c_vga} {
+    foreach name {vdd i_ref i_out l_ref gm_id_ref k_ref w_res i_div i_unit ma_w ma_l ma_ratio c_filt tau_filt
+        c_filt1 tau_filt1 v_det t_delay c_vga} {
         set $name [targets::positive $targets bias.$name]
     }
     set r1 [targets::positive $targets servo.r1]
@@ -481,6 +571,7 @@ proc bias::size {targets} {
     set m_n1 [expr {max(1, int(round($w1 / $w_core)))}]
     set m_low [expr {max(1, int(round($i_ref / $m_n1 / $stack / $i_unit)))}]
     set cf_m [expr {max(1, int(round($c_filt / ($c_inv * $w_core * $c_l))))}]
+    set cf1_m [expr {max(1, int(round($c_filt1 / ($c_inv * $w_core * $c_l))))}]
 
     set sizes [dict create \
         bias.l_ref    [format %g $l_ref] \
@@ -500,7 +591,10 @@ proc bias::size {targets} {
         bias.pr_l     [format %g $pr_l] \
         bias.cf_w     $w_core \
         bias.cf_m     $cf_m \
+        bias.pr1_w    0 \
+        bias.cf1_m    $cf1_m \
         bias.cg_side  [format %.2f [expr {sqrt($c_vga / $c_inv)}]] \
+        bias.det_k    1 \
         bias.ct_side  0 \
         bias.ct_m     1]
 
@@ -538,13 +632,35 @@ proc bias::size {targets} {
     lassign $best m_x - replica
     dict set sizes bias.m_x $m_x
 
-    # VREF_F pseudo-resistor for the filter time constant at tt
-    set c_f [expr {$c_inv * $w_core * $c_l * $cf_m}]
+    # VREF_F and VREF_F1 pseudo-resistors for the filters' time constants
+    # at tt
     set g_w [at_gate $lvt $pr_l 0 gch_w]
-    dict set sizes bias.pr_w [format %.2f [expr {max(0.42, $c_f / (2.0 * $tau_filt * $g_w))}]]
+    foreach {name count tau} [list pr_w $cf_m $tau_filt pr1_w $cf1_m $tau_filt1] {
+        set c_f [expr {$c_inv * $w_core * $c_l * $count}]
+        dict set sizes bias.$name [format %.2f [expr {max(0.42, $c_f / (2.0 * $tau * $g_w))}]]
+    }
 
-    # timing capacitor of the power-on pulse
-    set c_t [expr {$t_por * $m_por * [dict get $replica i_unit] / ($vdd / 2.0)}]
+    # Detector mirror for the highest threshold that stays at or below
+    # bias.v_det at every corner of the tables, where a larger mirror
+    # lowers the threshold.
+    set worst ""
+    for {set k 1} {$k <= 16} {incr k} {
+        dict set sizes bias.det_k $k
+        set worst 0.0
+        foreach table [table_corners] {
+            set corner [dict merge {vdd 1.8 res nom cap nom} $table]
+            set worst [expr {max($worst, [dict get [predict $targets $sizes $corner] v_det])}]
+        }
+        if {$worst <= $v_det} {
+            break
+        }
+    }
+    if {$worst > $v_det} {
+        error "no detector mirror up to 16 keeps the threshold at or below $v_det V, the worst is [format %.3f $worst] V"
+    }
+
+    # timing capacitor, charged by half a unit until VDD/2
+    set c_t [expr {$t_delay * [dict get $replica i_unit] / 2.0 / ($vdd / 2.0)}]
     lassign [kit::mim_units $c_t] ct_side ct_m
     dict set sizes bias.ct_side $ct_side
     dict set sizes bias.ct_m $ct_m
@@ -561,7 +677,9 @@ proc bias::netlist {sizes} {
     variable p_low
     variable n_low
     variable stack
-    variable m_por
+    variable det_p
+    variable det_n
+    variable reset
     variable pullup
     variable kick
     variable inv_n
@@ -573,7 +691,7 @@ proc bias::netlist {sizes} {
         set [string map {bias. ""} $name] $value
     }
     set prefix sky130_fd_pr__
-    foreach name {p_unit p_low n_low pullup kick inv_n inv_p switch_n switch_p} {
+    foreach name {p_unit p_low n_low det_p det_n reset pullup kick inv_n inv_p switch_n switch_p} {
         lassign [set $name] device width length
         set card($name) "$prefix$device w=$width l=$length"
     }
@@ -598,7 +716,7 @@ proc bias::netlist {sizes} {
 * bias.spice   bias cell, written by the sizer
 *==============================================================================
 
-.subckt bias VDD VSS VREF VREF_F IB_A0 IB_OA1 IB_OA2 VGA
+.subckt bias VDD VSS VREF VREF_F VREF_F1 IB_A0 IB_OA1 IB_OA2 VGA
 
 * beta multiplier, N2 in its own p-well on NR
 XN1   VN    VN    VSS   VSS [kit::units $core $m_n1]
@@ -644,22 +762,39 @@ XNK1  K1    K1    VSS   VSS $card(n_low)
 XNS2  VC    K2    KS    VSS [kit::units $card(n_low) [expr {$m_x + 1}]]
 XNS1  KS    K1    VSS   VSS [kit::units $card(n_low) [expr {$m_x + 1}]]
 
-* Power-on pulse, which holds VREF_F on VREF until A0 and the servo have
-* settled. It is timed from the start of the reference, so it covers supply
-* ramps up to a few tens of us.
-XPT   PT    VL    VDD   VDD [kit::units $card(p_low) $m_por]
+* Supply detector. DY falls once VDD passes the V_GS of both diodes, where
+* the mirror of the stack outweighs one unit of the low-current line.
+XDP   DA    DA    VDD   VDD $card(det_p)
+XDN   DA    DA    VSS   VSS $card(det_n)
+XDM   DY    DA    VSS   VSS [kit::units $card(det_n) $det_k]
+XDU   DY    VL    VDD   VDD $card(p_low)
+
+* Delay, which starts when DY falls and holds VREF_F and VREF_F1 on VREF
+* until A0 and the servo have settled. DY resets the timing capacitor
+* whenever VDD is below the threshold.
+XPT1  PM    VL    VDD   VDD $card(p_low)
+XPT2  PT    VL    PM    VDD $card(p_low)
 XCT   PT    VSS   [kit::units "${prefix}cap_mim_m3_1 w=$ct_side l=$ct_side" $ct_m]
+XRS   PT    DY    VSS   VSS $card(reset)
 XI1P  POR   PT    VDD   VDD $card(inv_p)
 XI1N  POR   PT    VSS   VSS $card(inv_n)
 XI2P  PORB  POR   VDD   VDD $card(inv_p)
 XI2N  PORB  POR   VSS   VSS $card(inv_n)
 
-* VREF_F filter, pseudo-resistor in deep n-well, shorted during the pulse
+* VREF_F filter, pseudo-resistor in deep n-well, shorted during the delay
 XSWN  VREF  POR   VREF_F VSS $card(switch_n)
 XSWP  VREF  PORB  VREF_F VDD $card(switch_p)
 XPRA  VREF  VREF  VREF_F VREF_F ${prefix}nfet_01v8_lvt w=$pr_w l=$pr_l
 XPRB  VREF_F VREF_F VREF VREF   ${prefix}nfet_01v8_lvt w=$pr_w l=$pr_l
 XCF   VSS   VREF_F VSS  VSS [kit::units "$mos w=$cf_w l=$c_l" $cf_m]
+
+* OA_1's own copy, VREF_F1, filtered again from VREF_F, so that OA_1 puts
+* no ripple of RA on A0's reference
+XSWN1 VREF  POR   VREF_F1 VSS $card(switch_n)
+XSWP1 VREF  PORB  VREF_F1 VDD $card(switch_p)
+XPRC  VREF_F VREF_F VREF_F1 VREF_F1 ${prefix}nfet_01v8_lvt w=$pr1_w l=$pr_l
+XPRD  VREF_F1 VREF_F1 VREF_F VREF_F ${prefix}nfet_01v8_lvt w=$pr1_w l=$pr_l
+XCF1  VSS   VREF_F1 VSS  VSS [kit::units "$mos w=$cf_w l=$c_l" $cf1_m]
 
 .ends bias
 }]]

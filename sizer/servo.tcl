@@ -238,7 +238,7 @@ proc servo::netlist {sizes} {
 * servo.spice   DC servo with OA_1, OA_2 and the current reducer, written by the sizer
 *==============================================================================
 
-.subckt servo OUT VINT VREF_F VGA IB_OA1 IB_OA2 VDD VSS
+.subckt servo OUT VINT VREF_F VREF_F1 VGA IB_OA1 IB_OA2 VDD VSS
 
 * R1 from OUT to RA in equal segments
 $r1
@@ -249,8 +249,9 @@ XMA   RA    VGA   RS    RS  [kit::units $unit $n]
 XMB   RB    VGA   RS    RS  $unit
 XCRA  RA    RS    [kit::units "${prefix}cap_mim_m3_1 w=$cra_side l=$cra_side" $cra_m]
 
-* OA_1 holds RA and OA_2 holds RB, both on VREF_F
-XOA1  VREF_F RA   RS    IB_OA1 VDD VSS aux_amp_oa1
+* OA_1 holds RA on its own filtered copy VREF_F1, and OA_2 holds RB on
+* VREF_F
+XOA1  VREF_F1 RA  RS    IB_OA1 VDD VSS aux_amp_oa1
 XOA2  VREF_F RB   VINT  IB_OA2 VDD VSS aux_amp_oa2
 
 * integrator, top plate on RB

@@ -266,8 +266,8 @@ proc sizer::bias_report {targets sizes} {
         i_pullup_ua   i_pullup 1e6 uA
         i_unit_na     i_unit   1e9 nA
         bias_own_ua   idd_own  1e6 uA
+        i_det_ua      i_det    1e6 uA
         ma_ratio      ma_ratio 1   -
-        t_por_us      t_por    1e6 us
     } {
         set row [list $name]
         foreach column $columns {
@@ -280,6 +280,35 @@ proc sizer::bias_report {targets sizes} {
         lappend row [expr {[channel_supply $targets $sizes $column] * 1e3}]
     }
     lappend lines [format "  %-18s %-10.4g %-10.4g %-12.4g %s" {*}$row mA]
+    join $lines \n
+}
+
+# Supply detector and its delay at the corners of the specification, each
+# at its own supply, predicted and from bench/detector.sp on the cell
+proc sizer::detector_report {targets sizes corners folder} {
+    file mkdir $folder
+    set netlist [file join $folder bias.spice]
+    set handle [open $netlist w]
+    puts $handle [bias::netlist $sizes]
+    close $handle
+    set lines [list "# supply detector at each corner's own supply, predicted and from" \
+        "# bench/detector.sp, a 1 ms ramp; error is predicted over simulated less 1" \
+        [format "# %-8s %-14s %-12s %-12s %s" corner figure predicted ngspice error]]
+    dict for {name corner} $corners {
+        set model [bias::predict $targets $sizes $corner]
+        set bench [spice::values [spice::bench bench/detector.sp [list $netlist] $corner [file join $folder $name]] \
+            {v_det_v t_delay_us i_det_ua}]
+        foreach {figure predicted simulated} [list \
+            v_det_v    [dict get $model v_det]             [dict get $bench v_det_v] \
+            t_delay_us [expr {[dict get $model t_delay] * 1e6}] [dict get $bench t_delay_us] \
+            i_det_ua   [expr {[dict get $model i_det] * 1e6}]   [dict get $bench i_det_ua]] {
+            lappend lines [format "  %-8s %-14s %-12.4g %-12.4g %+.3f" $name $figure $predicted $simulated \
+                [compare::error_of $predicted $simulated]]
+        }
+        foreach {figure key scale} {tau_filt_ms tau_filt 1e3 tau_filt1_ms tau_filt1 1e3} {
+            lappend lines [format "  %-8s %-14s %-12.4g" $name $figure [expr {[dict get $model $key] * $scale}]]
+        }
+    }
     join $lines \n
 }
 
@@ -296,11 +325,11 @@ proc sizer::channel_netlist {} {
 .subckt channel VDD VSS VG OUT CMP CODE0 CODE1 CODE2 CODE3 VREF
 
 * references and bias currents
-XBIAS  VDD VSS VREF VREF_F IB_A0 IB_OA1 IB_OA2 VGA bias
+XBIAS  VDD VSS VREF VREF_F VREF_F1 IB_A0 IB_OA1 IB_OA2 VGA bias
 
 * TIA with C_F, and the servo's path from OUT back to VG
 XAMP   VG VREF_F OUT IB_A0 VDD VSS tia_amp
-XSERVO OUT VINT VREF_F VGA IB_OA1 IB_OA2 VDD VSS servo
+XSERVO OUT VINT VREF_F VREF_F1 VGA IB_OA1 IB_OA2 VDD VSS servo
 XPR    VINT VG VDD VSS pseudo_resistor
 
 * compensation bank on VG, driven from CMP
@@ -485,7 +514,8 @@ proc sizer::main {argv} {
                                   [tia_noise_report $targets $sizes $corners [file join $run_folder amplifier]] \
                                   [aux_report $targets $sizes $corners] \
                                   [prediction_report $targets $sizes $corners $texts [file join $run_folder predictions]] \
-                                  [bias_report $targets $sizes] [bank::report $bank]] \n\n]]
+                                  [bias_report $targets $sizes] [detector_report $targets $sizes $corners [file join $run_folder detector]] \
+                                  [bank::report $bank]] \n\n]]
 
     # mult beside m on every parallel device
     dict for {name text} $files {

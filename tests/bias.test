@@ -39,7 +39,7 @@ test bias-1.1 {every size is named bias.*} -body {
 
 test bias-1.2 {the cell has its ports in order} -body {
     set text [read_file $netlist]
-    list [regexp -line {^\.subckt bias VDD VSS VREF VREF_F IB_A0 IB_OA1 IB_OA2 VGA$} $text] \
+    list [regexp -line {^\.subckt bias VDD VSS VREF VREF_F VREF_F1 IB_A0 IB_OA1 IB_OA2 VGA$} $text] \
          [regexp -line {^\.ends bias$} $text]
 } -result {1 1}
 
@@ -110,21 +110,64 @@ test bias-3.2 {supply current with the outputs within 10 %} -body {
 } -result 1
 
 #------------------------------------------------------------------------------
-# Start-up at tt
+# Supply detector at tt
 #------------------------------------------------------------------------------
 
-set startup [spice::values [spice::bench bench/bias_startup.sp $netlist $tt [file join $folder startup]] \
-    {t_ia0_us t_ioa1_us t_ioa2_us t_vref_f_us t_por_us}]
+set detector [spice::values [spice::bench bench/detector.sp $netlist $tt [file join $folder detector]] \
+    {v_det_v t_delay_us vth_n_v vth_p_v i_det_ua}]
 
-# R(M_a) / R1 over the corners and the settling of VREF_F are rows of the
-# sign-off configuration, so only the predicted pulse is compared here.
-test bias-5.1 {length of the power-on pulse within 25 %} -body {
-    compare::agrees [expr {[dict get $model t_por] * 1e6}] [dict get $startup t_por_us] 0.25
+# Drop of a diode below its threshold in weak inversion, n V_T ln(I_th / I)
+# with I_th = 2 n mu C_ox (W/L) V_T^2 and n = 1.4 at 27 C
+proc weak_drop {mu_cox device current} {
+    lassign $device - width length
+    set vt [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    set i_th [expr {2.0 * 1.4 * $mu_cox * $width / $length * $vt * $vt}]
+    expr {1.4 * $vt * log($i_th / $current)}
+}
+
+# Both diodes carry a det_k-th of the pull-up unit at the threshold. The
+# thresholds are ngspice's own for the two diodes, and mu C_ox is taken as
+# 250 uA/V2 for the nMOS and 80 uA/V2 for the pMOS of the 4.1 nm oxide.
+test bias-5.1 {threshold within 5 % of both thresholds less their weak-inversion drops} -body {
+    set current [expr {[targets::positive $targets bias.i_unit] / [dict get $sizes bias.det_k]}]
+    set hand [expr {[dict get $detector vth_n_v] + [dict get $detector vth_p_v] \
+        - [weak_drop 250e-6 $bias::det_n $current] - [weak_drop 80e-6 $bias::det_p $current]}]
+    compare::agrees $hand [dict get $detector v_det_v] 0.05
 } -result 1
 
-test bias-5.3 {the power-on pulse outlasts the 10 us ramp and ends by 100 us} -body {
-    within [dict get $startup t_por_us] 10 100
+test bias-5.2 {predicted threshold within 10 % of ngspice} -body {
+    compare::agrees [dict get $model v_det] [dict get $detector v_det_v] 0.1
 } -result 1
+
+# The capacitor charges to VDD/2 from half a unit, 5 nA, with the kit's
+# nominal 2 fF/um2 and 0.15 um of edge on each unit.
+test bias-5.3 {delay within 25 % of C VDD / 2 over half a unit by hand} -body {
+    set side [dict get $sizes bias.ct_side]
+    set c_t [expr {[dict get $sizes bias.ct_m] * 2e-15 * pow($side + 0.15, 2)}]
+    set hand [expr {$c_t * [dict get $tt vdd] / 2.0 / ([targets::positive $targets bias.i_unit] / 2.0)}]
+    compare::agrees [expr {$hand * 1e6}] [dict get $detector t_delay_us] 0.25
+} -result 1
+
+test bias-5.4 {predicted delay within 25 % of ngspice} -body {
+    compare::agrees [expr {[dict get $model t_delay] * 1e6}] [dict get $detector t_delay_us] 0.25
+} -result 1
+
+# The stack's devices are 1 um wide, a tenth of the tables' width, and draw
+# about a third more at 1.8 V than the tables give.
+test bias-5.5 {predicted current of the detector's stack at 1.8 V within 40 % of ngspice} -body {
+    compare::agrees [expr {[dict get $model i_det] * 1e6}] [dict get $detector i_det_ua] 0.4
+} -result 1
+
+test bias-5.6 {the predicted threshold lies below 1.62 V at every corner} -body {
+    set misses {}
+    dict for {name corner} $corners {
+        set v_det [dict get [bias::predict $targets $sizes $corner] v_det]
+        if {$v_det >= 1.62} {
+            lappend misses "$name [format %.3f $v_det] V"
+        }
+    }
+    set misses
+} -result {}
 
 #------------------------------------------------------------------------------
 # Bad targets
@@ -139,12 +182,16 @@ test bias-6.2 {a garbled target is refused} -body {
 } -returnCodes error -match glob -result {target bias.c_filt *is '5p', not a number}
 
 test bias-6.3 {a negative target is refused} -body {
-    bias::size [targets_with bias.t_por "bias.t_por     -20e-6     s"]
-} -returnCodes error -match glob -result {target bias.t_por *must be positive*}
+    bias::size [targets_with bias.t_delay "bias.t_delay   -20e-6     s"]
+} -returnCodes error -match glob -result {target bias.t_delay *must be positive*}
 
 test bias-6.4 {an output current that is no multiple of the reference is refused} -body {
     bias::size [targets_with bias.i_out "bias.i_out     12e-6      A"]
 } -returnCodes error -match glob -result {bias.i_out must be a whole multiple*}
+
+test bias-6.6 {a threshold that no detector mirror reaches is refused} -body {
+    bias::size [targets_with bias.v_det "bias.v_det     0.8        V"]
+} -returnCodes error -match glob -result {no detector mirror up to 16 keeps the threshold at or below 0.8 V*}
 
 test bias-6.5 {a corner without a temperature can't be predicted} -body {
     bias::predict $targets $sizes [dict remove $tt temp]

@@ -135,19 +135,63 @@ test channel-5.1 {OUT's peak 1.4 % low passes, 2.2 % low or high fails} -body {
 } -result {passed failed failed}
 
 #------------------------------------------------------------------------------
-# Listed misses
+# C_F of the gain row
 #------------------------------------------------------------------------------
 
-# The power-on pulse is timed from the start of the reference, so a slow
-# supply ramp releases VREF_F before A0 has settled, and the filter then
-# needs milliseconds to seconds to restore it.
-listed_miss channel-3.1 "start-up after a 1 ms supply ramp at the slow corner" {
+# The gain row holds the gain through the test capacitor against C_F at the
+# corner, which the bench computes from the kit's MIM density and edge.
+test channel-6.1 {the bench draws C_F at the sizes' amp.cf_side} -body {
+    regexp -line {^\.param cf_side=(\S+)$} [read_file bench/tf.sp] -> side
+    expr {$side == [dict get $sizes amp.cf_side]}
+} -result 1
+
+test channel-6.2 {the bench's C_F within 0.5 % of c_a (w + dw)^2 by hand at every corner} -body {
+    set misses {}
+    set side [dict get $sizes amp.cf_side]
+    dict for {name corner} $corners {
+        lassign [kit::mim [dict get $corner cap]] ca dw
+        set hand [expr {$ca * pow($side + $dw, 2) * 1e15}]
+        set bench [lindex [dict get [bench_values bench/tf.sp $corner cf_$name {ileak 0} cf_ff] cf_ff] 0]
+        if {![compare::agrees $hand $bench 0.005]} {
+            lappend misses "$name: [format %.2f $bench] fF against [format %.2f $hand] fF"
+        }
+    }
+    set misses
+} -result {}
+
+#------------------------------------------------------------------------------
+# Start-up over supply ramps
+#------------------------------------------------------------------------------
+
+# The failing case of the timed pulse: after a 1 ms ramp at the slow corner
+# OUT settled about 2000 us after the ramp, with VREF_F 59 mV off VREF at
+# 3 ms. The supply detector holds VREF_F until the ramp is over.
+test channel-3.1 {start-up after a 1 ms supply ramp at the slow corner} -body {
     set slow [spice::corner $::corners slow]
     set values [bench_values bench/startup.sp $slow startup_1ms {ileak 4e-9 tramp 1m tstop 3m} {settle_us vref_f_end_mv}]
-    set settle [lindex [dict get $values settle_us] 0]
-    list [expr {$settle <= 200}] [format "settles %.0f us after the ramp, VREF_F %.1f mV off VREF at 3 ms" \
-        $settle [lindex [dict get $values vref_f_end_mv] 0]]
-}
+    list [expr {[lindex [dict get $values settle_us] 0] <= 200}] [expr {abs([lindex [dict get $values vref_f_end_mv] 0]) < 1}]
+} -result {1 1}
+
+# The corner crossing of fs at 1.62 V, 85 C, res low and cap high, where a
+# 50 us ramp under the timed pulse left OUT outside 10 mV until 832 us after
+# the ramp. Both start-up rows must hold there: 10 us, 50 us and 1 ms.
+test channel-3.3 {start-up rows at fs, 1.62 V, 85 C, res low and cap high} -body {
+    set crossing [dict create name fs_1v62_85c process fs vdd 1.62 temp 85 res low cap high]
+    set misses {}
+    foreach ramp {10u 50u 1m} {
+        set values [bench_values bench/startup.sp $crossing fs_$ramp [list ileak 4e-9 tramp $ramp] {settle_us error_end_mv}]
+        set settle [lindex [dict get $values settle_us] 0]
+        set error [lindex [dict get $values error_end_mv] 0]
+        if {$settle > 200 || ($ramp eq "10u" && $error > 1)} {
+            lappend misses "$ramp: settles [format %.0f $settle] us after the ramp, [format %.2f $error] mV off at the end"
+        }
+    }
+    set misses
+} -result {}
+
+#------------------------------------------------------------------------------
+# Listed misses
+#------------------------------------------------------------------------------
 
 # Halving the input pair lowers C_VG more than it lowers gm, so the
 # bandwidth rises and the row can't catch the fault. A run whose start

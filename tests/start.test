@@ -123,16 +123,17 @@ test start-2.1 {labelled nets give the earlier start's operating point within 0.
 # Tolerances
 #------------------------------------------------------------------------------
 
-# The same check with reltol 1e-6 and gmin 1e-18 at its first step, where
-# VREF_F no longer moves. Cold sample 12 is where the default gmin left
-# VREF_F 1.25 mV off.
+# The same check with reltol a hundred times and gmin ten times lower at its
+# first step, 1e-6 and 1e-16. Cold sample 12 is where the default gmin
+# left VREF_F 1.25 mV off. At gmin 1e-18 ngspice overflows in the kit's
+# res_xhigh_po on that sample.
 set tight [file join $folder tight]
 file mkdir $tight
 file copy -force bench/offset.sp bench/channel_start.inc $tight
 write_file [file join $tight channel_op.inc] \
-    [string map {"gmin=1e-15 reltol=1e-4" "gmin=1e-18 reltol=1e-6"} [read_file bench/channel_op.inc]]
+    [string map {"gmin=1e-15 reltol=1e-4" "gmin=1e-16 reltol=1e-6"} [read_file bench/channel_op.inc]]
 
-test start-3.1 {VREF_F within 10 uV of its value at reltol 1e-6 and gmin 1e-18} -body {
+test start-3.1 {VREF_F within 10 uV of its value at reltol 1e-6 and gmin 1e-16} -body {
     set misses {}
     foreach {name ileak seed} {tt -4e-9 0 tt 4e-9 0 cold 0 12} {
         set corner [spice::corner $corners $name]

@@ -13,9 +13,9 @@ vss  vss 0 0
 * the cells of the loop, joined here and named as in the channel, so that
 * the channel benches' start serves
 .subckt loop_cells vdd vss vg out vref
-xbias  vdd vss vref vref_f ib_a0 ib_oa1 ib_oa2 vga bias
+xbias  vdd vss vref vref_f vref_f1 ib_a0 ib_oa1 ib_oa2 vga bias
 xamp   vg vref_f out ib_a0 vdd vss tia_amp
-xservo out vint_s vref_f vga ib_oa1 ib_oa2 vdd vss servo
+xservo out vint_s vref_f vref_f1 vga ib_oa1 ib_oa2 vdd vss servo
 xpr    vint vg vdd vss pseudo_resistor
 
 * The loop is closed at DC through 1 GH and opened above a few Hz, where

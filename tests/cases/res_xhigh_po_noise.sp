@@ -11,7 +11,7 @@ vss  vss 0 0
 vm   vdd top 0
 xr1  top tap vss sky130_fd_pr__res_xhigh_po_0p35 l=30
 xr2  tap vss vss sky130_fd_pr__res_xhigh_po_0p35 l=30
-xbias vdd vss vref vref_f ib_a0 ib_oa1 ib_oa2 vga bias
+xbias vdd vss vref vref_f vref_f1 ib_a0 ib_oa1 ib_oa2 vga bias
 xo0  ib_a0  ib_a0  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 xo1  ib_oa1 ib_oa1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 xo2  ib_oa2 ib_oa2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1

@@ -8,7 +8,7 @@ VGA coupling from RS
 * supplies and bias cell, outputs into reference diodes
 vdd  vdd 0 {vdd}
 vss  vss 0 0
-xbias vdd vss vref vref_f ib0 ib1 ib2 vga bias
+xbias vdd vss vref vref_f vref_f1 ib0 ib1 ib2 vga bias
 x0   ib0 ib0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 x1   ib1 ib1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 x2   ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1

@@ -26,12 +26,15 @@ The table lists the cells built so far.
 | bias | netlist/bias.spice | not yet | bench/bias_op.sp, bench/bias_startup.sp, bench/supply.sp |
 | servo | netlist/servo.spice | not yet | bench/loop.sp |
 | comp_bank | netlist/comp_bank.spice | not yet | bench/residual.sp, on the channel netlist |
-| channel | netlist/channel.spice | not yet | bench/tf.sp, bench/noise.sp, bench/offset.sp, bench/offset_carrier.sp, bench/op.sp, bench/startup.sp, bench/residual.sp, bench/cosim.sp |
+| channel | netlist/channel.spice | not yet | bench/tf.sp, bench/noise.sp, bench/offset.sp, bench/offset_carrier.sp, bench/op.sp, bench/startup.sp, bench/overload.sp, bench/residual.sp, bench/cosim.sp |
 
 The channel instantiates the cells and nothing else, and the binding rows of
 the specification are held on it. Its benches share one start of the
-operating point, bench/channel_start.inc, because the servo closes the
-channel's only DC path and ngspice can otherwise land on a false one.
+operating point on labelled nets, bench/channel_start.inc, and one check of
+it, bench/channel_op.inc, which each bench runs before every analysis. The
+servo closes the channel's only DC path, and ngspice can otherwise land on a
+false state held by the start's clamps, so a run whose operating point
+fails the check fails.
 
 The digital control is written in Verilog in digital/: the compensation
 code register and the I/Q clock divider, described in doc/digital.rst. Each
@@ -54,6 +57,10 @@ yet is listed in signoff/pending, which CI prints at its end.
 
 `make sizes` alone reruns the sizer. Its outputs in netlist/ are committed,
 and a test checks them against a rebuild.
+
+`make supply-events -j4` runs a 10 ms supply ramp and two brown-outs (VDD
+to 1.0 V for 100 µs, and to 0 V for 1 ms) at every corner and writes their
+settling to build/events/table.txt. It is not part of CI.
 
 `make tables -j8` rebuilds the gm/ID tables in gmid/tables/ and their
 summary gmid/summary.txt. It is not part of CI, which compares one point of
