@@ -99,8 +99,9 @@ R11 to R13 from the bias cell's benches (bench/bias_op.sp,
 bench/bias_startup.sp) and a lone res_xhigh_po swept over temperature, and
 R14 from a noise case of A0 closed through C_F with the pseudo-resistor
 (tests/cases/tia_noise_ideal.sp), R15 and R18 from the second review of
-the plan (findings L2 and L3 there), and R16 and R17 from the channel's
-noise and start-up benches (bench/noise.sp, bench/startup.sp).
+the plan (findings L2 and L3 there), R16 and R17 from the channel's
+noise and start-up benches (bench/noise.sp, bench/startup.sp), and R19 from
+the supply events of bench/supply_events.sp.
 
 .. list-table::
    :header-rows: 1
@@ -262,6 +263,22 @@ noise and start-up benches (bench/noise.sp, bench/startup.sp).
        is matched to 1.2 pF to keep the noise within the row (R9).
      - Row residual at 100 kHz, 500 kHz and 10 MHz over the 16 codes; row
        tia_noise at the largest C_VG.
+
+   * - R19
+     - medium
+     - The release of VREF_F and VREF_F1 is timed from a supply detector
+       (L11 and the start-up issue) and covers ramps whose part above the
+       threshold is shorter than the delay, about 1.3 ms at the fast corner.
+       After a 10 ms ramp the short opens while VDD is still rising, both
+       filters lag VREF, and OUT is 34.5 mV (cold) to 899 mV (tt) off its
+       operating point 2 ms after the ramp (``make supply-events``).
+     - None yet. A threshold close to the final supply can't serve 1.62 to
+       1.98 V, and a delay of several ms would make every start-up bench
+       several times longer. A detector of VDD's slope that holds the timer
+       while VDD rises would cover any ramp. Brown-outs to 1.0 V and to 0 V
+       re-arm the detector and recover within 114 µs.
+     - ``make supply-events`` and the datasheet's section 1.1; an open row
+       of signoff/pending.
 
 3. Cases of the second review
 =============================

@@ -242,9 +242,9 @@ test servo-6.5 {VGA coupling at 500 kHz within 15 % of a deck} -body {
 # Netlist
 #------------------------------------------------------------------------------
 
-test servo-7.1 {C_RA returns to RS, both OAs take VREF_F, M_a is N units} -body {
+test servo-7.1 {C_RA returns to RS, OA_1 takes VREF_F1 and OA_2 VREF_F, M_a is N units} -body {
     set text [read_file netlist/servo.spice]
-    list [regexp -line {^XCRA +RA +RS } $text] [regexp -line {^XOA1 +VREF_F +RA +RS } $text] \
+    list [regexp -line {^XCRA +RA +RS } $text] [regexp -line {^XOA1 +VREF_F1 +RA +RS } $text] \
         [regexp -line {^XOA2 +VREF_F +RB +VINT } $text] \
         [regexp -line "^XMA .* m=[dict get $sizes servo.n] mult=[dict get $sizes servo.n]\$" $text]
 } -result {1 1 1 1}
