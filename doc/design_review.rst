@@ -405,10 +405,13 @@ With the checked start the copy gives 22.3 MHz at the cold corner against
      - OA_1 takes its own copy VREF_F1, filtered from VREF_F through a
        second pseudo-resistor and a 5.25 pF MOS capacitor in the bias cell.
        OUT moves by 1 + R1/R(M_a) = 3.4 times the difference of the two
-       references, so VREF_F1's filter is twenty times faster than VREF_F's
-       (2 ms at tt). With the slower filter OUT was still 1.03 mV off 1 ms
-       after an overload at the slow corner. Both filters are shorted to
-       VREF at power-on. The gain at 1 MHz is
+       references, so VREF_F1's filter is five times faster than VREF_F's
+       (8 ms at tt). With a filter as slow as VREF_F's, OUT was still
+       1.03 mV off 1 ms after an overload at the slow corner. A faster one
+       adds its pseudo-resistor's noise to VREF_F: at 2 ms A0's noise at
+       100 kHz in the TIA configuration rose from 12.5 to 18.0 fA/√Hz at
+       slow, at 8 ms to 14.3. Both filters are shorted to VREF at
+       power-on. The gain at 1 MHz is
        held within 5 % of 0.3 pF / C_F, with C_F at the corner's MIM
        density and edge, and the bench prints VREF_F's share of OUT.
      - Row tf_gain at every corner and leakage; C_F of its bench against

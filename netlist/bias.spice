@@ -90,8 +90,8 @@ XCF   VSS   VREF_F VSS  VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=7 mult=7
 * no ripple of RA on A0's reference
 XSWN1 VREF  POR   VREF_F1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
 XSWP1 VREF  PORB  VREF_F1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5
-XPRC  VREF_F VREF_F VREF_F1 VREF_F1 sky130_fd_pr__nfet_01v8_lvt w=112.49 l=1
-XPRD  VREF_F1 VREF_F1 VREF_F VREF_F sky130_fd_pr__nfet_01v8_lvt w=112.49 l=1
+XPRC  VREF_F VREF_F VREF_F1 VREF_F1 sky130_fd_pr__nfet_01v8_lvt w=28.12 l=1
+XPRD  VREF_F1 VREF_F1 VREF_F VREF_F sky130_fd_pr__nfet_01v8_lvt w=28.12 l=1
 XCF1  VSS   VREF_F1 VSS  VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=7 mult=7
 
 .ends bias

@@ -68,7 +68,7 @@ bias.pr_w                5.62
 bias.pr_l                1
 bias.cf_w                10
 bias.cf_m                7
-bias.pr1_w               112.49
+bias.pr1_w               28.12
 bias.cf1_m               7
 bias.cg_side             6.32
 bias.det_k               1

@@ -505,6 +505,7 @@ proc amplifier::tia_noise {targets sizes corner c_ext folder} {
     set r_ref [bias::res_xhigh_po [dict get $sizes bias.w_res] [dict get $sizes bias.l_rref] [dict get $corner res] $temp]
     set r_div [bias::res_xhigh_po [dict get $sizes bias.w_res] [dict get $sizes bias.l_div] [dict get $corner res] $temp]
     set tau_ref [dict get $bias tau_filt]
+    set tau_copy [dict get $bias tau_filt1]
 
     set filter [filter_parts $targets $corner $folder]
     set r_filter [expr {$n_filter * [dict get $filter r_seg]}]
@@ -532,9 +533,11 @@ proc amplifier::tia_noise {targets sizes corner c_ext folder} {
         set own [expr {pow([dict get $model en_$name] * $w * $c_vg, 2)}]
         set tail [expr {$i_tail * $to_input}]
 
-        # The VREF_F pseudo-resistor's current noise into its capacitor
-        # reaches VG as a current, flat over frequency.
-        set reference [expr {$kt4 * [bias::filter_capacitance $sizes] / $tau_ref * pow($c_vg / $c_ref, 2)}]
+        # The current noise of the VREF_F pseudo-resistor, and of the one
+        # from VREF_F to OA_1's copy VREF_F1, flows into VREF_F's capacitor
+        # and reaches VG as a current, flat over frequency.
+        set g_ref [expr {[bias::filter_capacitance $sizes] / $tau_ref + [bias::filter_capacitance $sizes bias.cf1_m] / $tau_copy}]
+        set reference [expr {$kt4 * $g_ref * pow($c_vg / $c_ref, 2)}]
         set divider [expr {$kt4 * $r_div / 2.0 / (1.0 + pow($w * $tau_ref, 2)) * pow($w * $c_vg, 2)}]
         set hand [expr {$i_hand * $to_input + $divider}]
         dict set result own_$name  [expr {sqrt($own)}]

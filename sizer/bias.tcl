@@ -505,10 +505,10 @@ proc bias::segments {name from to inner count card} {
 }
 
 # MOS capacitance of the VREF_F filter
-proc bias::filter_capacitance {sizes} {
+proc bias::filter_capacitance {sizes {count bias.cf_m}} {
     variable c_inv
     variable c_l
-    expr {$c_inv * [dict get $sizes bias.cf_w] * $c_l * [dict get $sizes bias.cf_m]}
+    expr {$c_inv * [dict get $sizes bias.cf_w] * $c_l * [dict get $sizes $count]}
 }
 
 # inversion capacitance of the thin oxide per um2

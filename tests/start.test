@@ -123,22 +123,24 @@ test start-2.1 {labelled nets give the earlier start's operating point within 0.
 # Tolerances
 #------------------------------------------------------------------------------
 
-# The same check with reltol a hundred times and gmin ten times lower at its
-# first step, 1e-6 and 1e-16. Cold sample 12 is where the default gmin
-# left VREF_F 1.25 mV off. At gmin 1e-18 ngspice overflows in the kit's
-# res_xhigh_po on that sample.
-set tight [file join $folder tight]
-file mkdir $tight
-file copy -force bench/offset.sp bench/channel_start.inc $tight
-write_file [file join $tight channel_op.inc] \
-    [string map {"gmin=1e-15 reltol=1e-4" "gmin=1e-16 reltol=1e-6"} [read_file bench/channel_op.inc]]
+# The same check with reltol 1e-6 at its first step, a hundred times lower.
+# Cold sample 12 is where the default gmin left VREF_F 1.25 mV off.
+proc op_copy {name map} {
+    set copy [file join $::folder $name]
+    file mkdir $copy
+    file copy -force bench/offset.sp bench/channel_start.inc $copy
+    write_file [file join $copy channel_op.inc] [string map $map [read_file bench/channel_op.inc]]
+    file join $copy offset.sp
+}
+set tight [op_copy tight {"gmin=1e-15 reltol=1e-4" "gmin=1e-15 reltol=1e-6"}]
+set leaky [op_copy leaky {"gmin=1e-15 reltol=1e-4" "gmin=1e-12 reltol=1e-4"}]
 
-test start-3.1 {VREF_F within 10 uV of its value at reltol 1e-6 and gmin 1e-16} -body {
+test start-3.1 {VREF_F within 10 uV of its value at reltol 1e-6} -body {
     set misses {}
     foreach {name ileak seed} {tt -4e-9 0 tt 4e-9 0 cold 0 12} {
         set corner [spice::corner $corners $name]
         set bench [start_figures bench/offset.sp $corner tol_${name}_${ileak}_$seed [list ileak $ileak] $seed]
-        set fine [start_figures [file join $tight offset.sp] $corner fine_${name}_${ileak}_$seed [list ileak $ileak] $seed]
+        set fine [start_figures $tight $corner fine_${name}_${ileak}_$seed [list ileak $ileak] $seed]
         set difference [expr {abs([dict get $bench start_vref_f_mv] - [dict get $fine start_vref_f_mv])}]
         if {$difference > 0.01} {
             lappend misses "$name $ileak sample $seed: VREF_F differs by [format %.4f $difference] mV"
@@ -146,6 +148,15 @@ test start-3.1 {VREF_F within 10 uV of its value at reltol 1e-6 and gmin 1e-16} 
     }
     set misses
 } -result {}
+
+# gmin pulls VREF_F in proportion, since the pull is gmin's current through
+# the pseudo-resistor, so the error at the default 1e-12 S, a thousand
+# times over, bounds the error at the check's 1e-15 S.
+test start-3.2 {VREF_F's pull at gmin 1e-12, scaled to 1e-15, within 10 uV} -body {
+    set corner [spice::corner $corners cold]
+    set error [expr {abs([dict get [start_figures $leaky $corner leaky_cold_12 {ileak 0} 12] start_vref_f_mv])}]
+    list [expr {$error > 0.1}] [expr {$error * 1e-3 < 0.01}]
+} -result {1 1}
 
 #------------------------------------------------------------------------------
 # Samples that landed on false states
