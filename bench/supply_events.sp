@@ -42,13 +42,13 @@ let vref_f_end_mv = vref_f_end
 * OUT outside the band at the end has not settled within the run, and OUT
 * that never left it has settled at once
 meas tran worst max error_mv
-if worst < 10
-  let settle_us = 0
+if error_end > 10
+  let settle_us = (stop - back) * 1e6
 else
-  meas tran t_last when error_mv=10 cross=last
-  if error_end > 10
-    let settle_us = (stop - back) * 1e6
+  if worst < 10
+    let settle_us = 0
   else
+    meas tran t_last when error_mv=10 cross=last
     let settle_us = (t_last - back) * 1e6
   end
 end

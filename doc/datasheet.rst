@@ -36,17 +36,16 @@ startup and startup_ramp give, after ramps of 10 µs, 50 µs and 1 ms.
 A 10 ms ramp is not covered. The short opens while VDD is still rising, and
 VREF_F and VREF_F1, which only their pseudo-resistors then hold, lag VREF
 by tens of mV. Brown-outs re-arm the detector and recover like a power-up.
-The table gives ``make supply-events -j3`` on the committed netlists of
-this section: the settling from the end of each event, where VDD is back at
+The table gives ``make supply-events -j2`` on the netlists of commit 16da6ee: the settling from the end of each event, where VDD is back at
 its level, or how far OUT still is from its operating point 2 ms after the
 end of a 10 ms ramp. In the dip VDD falls to 1.0 V for 100 µs, and in the
-drop to 0 V for 1 ms. After each brown-out OUT ends within 0.32 mV of its
+drop to 0 V for 1 ms. After each brown-out OUT ends within 0.17 mV of its
 operating point.
 
 =====  ===========  ===========  =============  ===========
 Event  tt           slow         fast           cold
 =====  ===========  ===========  =============  ===========
-10 ms  899 mV off   809 mV off   314 mV off     34.5 mV off
+10 ms  899 mV off   190 mV off   62.3 mV off    34.2 mV off
 dip    88 µs        69 µs        52 µs          114 µs
 drop   76 µs        53 µs        39 µs          97 µs
 =====  ===========  ===========  =============  ===========

@@ -270,7 +270,7 @@ the supply events of bench/supply_events.sp.
        (L11 and the start-up issue) and covers ramps whose part above the
        threshold is shorter than the delay, about 1.3 ms at the fast corner.
        After a 10 ms ramp the short opens while VDD is still rising, both
-       filters lag VREF, and OUT is 34.5 mV (cold) to 899 mV (tt) off its
+       filters lag VREF, and OUT is 34 mV (cold) to 899 mV (tt) off its
        operating point 2 ms after the ramp (``make supply-events``).
      - None yet. A threshold close to the final supply can't serve 1.62 to
        1.98 V, and a delay of several ms would make every start-up bench
