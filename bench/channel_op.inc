@@ -13,18 +13,23 @@ optran 1 1 1 0 10u 0
 * ngspice's 1e-12 S across each junction pulls VREF_F, which only a
 * pseudo-resistor holds, by up to 1.3 mV at the cold corner, and a reltol
 * of 1e-3 leaves it up to 0.32 mV off at tt. At gmin 1e-15 and reltol 1e-4
-* it converges within 10 uV. Where that start lands on a false state, source
-* stepping alone is tried, then the default gmin.
+* it lies within 10 uV of its value at reltol 1e-6, but for a scatter of
+* about 10 uV at the cold corner. Where that start lands on a false state, the
+* next steps take other paths of gmin stepping, at gmin 1e-14 and 1e-13,
+* and then source stepping alone, which can fail outright.
 let start_false = 1
-foreach step 1 2 3
+foreach step 1 2 3 4
   if $step = 1
     option gmin=1e-15 reltol=1e-4 gminsteps=1 srcsteps=1
   end
   if $step = 2
-    option gminsteps=0
+    option gmin=1e-14
   end
   if $step = 3
-    option gmin=1e-12 gminsteps=1
+    option gmin=1e-13
+  end
+  if $step = 4
+    option gmin=1e-15 gminsteps=0
   end
   op
 

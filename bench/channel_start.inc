@@ -4,16 +4,17 @@
 
 * The servo closes the channel's only DC path, so ngspice can land on false
 * operating points. The start stands on labelled nets only, so that it
-* reaches the same nets after extraction: OUT, VG, VREF_F, the servo's nets
-* and R1's joints at VREF, and VINT below VG by about 66 mV per nA of
-* leakage. Diodes of 1e-18 A and no capacitance keep the servo's nets within
+* reaches the same nets after extraction: OUT, VG, VREF_F, VREF_F1, the
+* servo's nets and R1's joints at VREF, VINT below VG by about 66 mV per nA
+* of leakage, and the supply detector's timer run out with VREF_F released. Diodes of 1e-18 A and no capacitance keep the servo's nets within
 * the rails while ngspice iterates, and carry nothing at a true operating
 * point, which channel_op.inc checks. The including deck names the channel
 * xchannel, its nets vdd, vss, vg, out and vref, and its leakage ileak.
 .nodeset v(out)={vdd/2} v(vg)={vdd/2} v(xchannel.vref_f)={vdd/2}
 + v(xchannel.xservo.ra)={vdd/2} v(xchannel.xservo.rb)={vdd/2} v(xchannel.xservo.rs)={vdd/2}
 + v(xchannel.xservo.rn1)={vdd/2} v(xchannel.xservo.rn2)={vdd/2} v(xchannel.xservo.rn3)={vdd/2}
-+ v(xchannel.vint)={vdd/2 - 0.066e9*ileak}
++ v(xchannel.vint)={vdd/2 - 0.066e9*ileak} v(xchannel.vref_f1)={vdd/2}
++ v(xchannel.xbias.dy)=0 v(xchannel.xbias.pt)={vdd} v(xchannel.xbias.por)=0 v(xchannel.xbias.porb)={vdd}
 .model dclamp d is=1e-18 cjo=0
 dhout out                  vdd dclamp
 dlout vss                  out dclamp
