@@ -135,7 +135,9 @@ unit: digital
 signoff: layout digital
 	signoff run $(CONFIG)
 
-test: unit verilog signoff
+# The test suites run on one core, so sign-off runs beside them.
+test: digital
+	$(MAKE) -j2 unit verilog signoff
 
 clean:
 	rm -rf build

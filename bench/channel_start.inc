@@ -6,7 +6,9 @@
 * operating points. The start stands on labelled nets only, so that it
 * reaches the same nets after extraction: OUT, VG, VREF_F, VREF_F1, the
 * servo's nets and R1's joints at VREF, VINT below VG by about 66 mV per nA
-* of leakage, and the supply detector's timer run out with VREF_F released. Diodes of 1e-18 A and no capacitance keep the servo's nets within
+* of leakage, the supply detector's timer run out with VREF_F released, and
+* A0's first-stage outputs and the bias lines near their values at tt, where
+* ngspice then needs no gmin stepping. Diodes of 1e-18 A and no capacitance keep the servo's nets within
 * the rails while ngspice iterates, and carry nothing at a true operating
 * point, which channel_op.inc checks. The including deck names the channel
 * xchannel, its nets vdd, vss, vg, out and vref, and its leakage ileak.
@@ -15,6 +17,9 @@
 + v(xchannel.xservo.rn1)={vdd/2} v(xchannel.xservo.rn2)={vdd/2} v(xchannel.xservo.rn3)={vdd/2}
 + v(xchannel.vint)={vdd/2 - 0.066e9*ileak} v(xchannel.vref_f1)={vdd/2}
 + v(xchannel.xbias.dy)=0 v(xchannel.xbias.pt)={vdd} v(xchannel.xbias.por)=0 v(xchannel.xbias.porb)={vdd}
++ v(xchannel.xamp.d1)={vdd-0.5} v(xchannel.xamp.d2)={vdd-0.5} v(xchannel.ib_a0)=0.79 v(xchannel.ib_oa1)=0.74 v(xchannel.ib_oa2)=0.74
++ v(xchannel.xbias.vn)=0.47 v(xchannel.xbias.vp)={vdd-0.67} v(xchannel.xbias.vl)={vdd-0.45} v(xchannel.vga)=1.25
++ v(xchannel.xbias.nr)=0.1 v(xchannel.xbias.vc)={vdd/2} v(xchannel.xbias.da)=0.65
 .model dclamp d is=1e-18 cjo=0
 dhout out                  vdd dclamp
 dlout vss                  out dclamp

@@ -25,8 +25,11 @@ proc standin {name params {drop {}}} {
         "xchannel vdd vss vg out vref standin" \
         ".subckt standin vdd vss vg out vref" \
         "vf vref_f vref {dvref}" "vf1 vref_f1 vref 0" "vi vint vg {head}" "xservo vdd servo_standin" \
-        "xbias vdd bias_standin" ".ends" \
-        ".subckt bias_standin vdd" "vdy dy 0 0" "vpt pt 0 {vdd}" "vpor por 0 0" "vporb porb 0 {vdd}" ".ends" \
+        "xbias vdd bias_standin" "xamp vdd amp_standin" \
+        "vb0 ib_a0 0 0.79" "vb1 ib_oa1 0 0.74" "vb2 ib_oa2 0 0.74" "vga vga 0 1.25" ".ends" \
+        ".subckt bias_standin vdd" "vdy dy 0 0" "vpt pt 0 {vdd}" "vpor por 0 0" "vporb porb 0 {vdd}" \
+        "vn vn 0 0.47" "vp vp 0 1.13" "vl vl 0 1.35" "vnr nr 0 0.1" "vc vc 0 0.9" "vda da 0 0.65" ".ends" \
+        ".subckt amp_standin vdd" "vd1 d1 0 1.3" "vd2 d2 0 1.3" ".ends" \
         ".subckt servo_standin vdd" \
         "vra ra 0 {vdd + over_ra}" "vrs rs 0 0.9" "vrb rb rs {rbrs}" \
         "vn1 rn1 0 0.9" "vn2 rn2 0 0.9" "vn3 rn3 0 0.9" ".ends"]
