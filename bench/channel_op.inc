@@ -6,9 +6,11 @@
 * follows computes its own operating point with the same options, and so
 * lands on the same state.
 
-* A pseudo-transient start would stop before VREF_F has settled, so ngspice's
-* transient fallback is switched off and a failed operating point fails.
-optran 1 1 1 0 10u 0
+* ngspice's transient fallback ends a step whose operating point failed
+* without an error, so that the next step can run. Its state is 10 us into
+* a power-up, where the supply detector still shorts VREF_F, and the check
+* below refuses any state with POR up, so no figure rests on it.
+optran 1 1 1 100n 10u 0
 
 * ngspice's 1e-12 S across each junction pulls VREF_F, which only a
 * pseudo-resistor holds, by up to 1.3 mV at the cold corner, and a reltol
@@ -35,7 +37,7 @@ foreach step 1 2 3 4
 
   * A true operating point has VREF_F on VREF, the pseudo-resistor within
   * its headroom, no current in M_b, whose drain RB has no other DC path,
-  * and no clamp conducting.
+  * no clamp conducting, and the supply detector's delay run out.
   let start_vref_f_mv = (v(xchannel.vref_f) - v(vref)) * 1e3
   let start_headroom_v = abs(v(xchannel.vint) - v(vg))
   let start_rb_rs_mv = (v(xchannel.xservo.rb) - v(xchannel.xservo.rs)) * 1e3
@@ -57,14 +59,15 @@ foreach step 1 2 3 4
   let start_clamps[14] = @dhint[id]
   let start_clamps[15] = @dlint[id]
   let start_clamp_pa = vecmax(start_clamps) * 1e12
-  let start_false = abs(start_vref_f_mv) gt 1 or start_headroom_v gt 0.45 or abs(start_rb_rs_mv) gt 0.1 or start_clamp_pa gt 1
+  let start_por_v = v(xchannel.xbias.por)
+  let start_false = abs(start_vref_f_mv) gt 1 or start_headroom_v gt 0.45 or abs(start_rb_rs_mv) gt 0.1 or start_clamp_pa gt 1 or start_por_v gt 0.1
   if start_false = 0
     break
   end
 end
 
 let start_step = $step
-print start_step start_vref_f_mv start_headroom_v start_rb_rs_mv start_clamp_pa
+print start_step start_vref_f_mv start_headroom_v start_rb_rs_mv start_clamp_pa start_por_v
 if start_false
-  echo "Error: no start of the channel's own: VREF_F, VINT, RB or a clamp is off"
+  echo "Error: no start of the channel's own: VREF_F, VINT, RB, a clamp or POR is off"
 end

@@ -17,7 +17,7 @@ set netlists [lmap cell {channel tia_amp bias servo aux_amp pseudo_resistor comp
 # and over_ra above VDD, mid-supply by default. A clamp of 1e-18 A passes
 # 0.9 pA at 354.4 mV and 1.1 pA at 359.6 mV beyond its rail at 27 C.
 proc standin {name params {drop {}}} {
-    set values [dict merge {dvref 0 head 0 rbrs 0 over_out -0.9 over_ra -0.9} $params]
+    set values [dict merge {dvref 0 head 0 rbrs 0 over_out -0.9 over_ra -0.9 por 0} $params]
     set deck [list "Start check stand-in" \
         ".param vdd=1.8 ileak=0 [join [lmap {key value} $values {string cat $key = $value}]]" \
         "vdd vdd 0 {vdd}" "vss vss 0 0" "vref vref 0 {vdd/2}" "vg vg 0 {vdd/2}" \
@@ -27,7 +27,7 @@ proc standin {name params {drop {}}} {
         "vf vref_f vref {dvref}" "vf1 vref_f1 vref 0" "vi vint vg {head}" "xservo vdd servo_standin" \
         "xbias vdd bias_standin" "xamp vdd amp_standin" \
         "vb0 ib_a0 0 0.79" "vb1 ib_oa1 0 0.74" "vb2 ib_oa2 0 0.74" "vga vga 0 1.25" ".ends" \
-        ".subckt bias_standin vdd" "vdy dy 0 0" "vpt pt 0 {vdd}" "vpor por 0 0" "vporb porb 0 {vdd}" \
+        ".subckt bias_standin vdd" "vdy dy 0 0" "vpt pt 0 {vdd}" "vpor por 0 {por}" "vporb porb 0 {vdd}" \
         "vn vn 0 0.47" "vp vp 0 1.13" "vl vl 0 1.35" "vnr nr 0 0.1" "vc vc 0 0.9" "vda da 0 0.65" ".ends" \
         ".subckt amp_standin vdd" "vd1 d1 0 1.3" "vd2 d2 0 1.3" ".ends" \
         ".subckt servo_standin vdd" \
@@ -70,6 +70,10 @@ test start-1.3 {VINT 0.449 V from VG passes, 0.451 V fails, either sign} -body {
 test start-1.4 {RB 0.099 mV from RS passes, 0.101 mV fails, either sign} -body {
     list [holds rb_in {rbrs 0.099e-3}] [holds rb_out {rbrs 0.101e-3}] [holds rb_below {rbrs -0.101e-3}]
 } -result {1 0 0}
+
+test start-1.8 {POR at 0.09 V passes, at 0.11 V fails} -body {
+    list [holds por_in {por 0.09}] [holds por_out {por 0.11}]
+} -result {1 0}
 
 test start-1.5 {a clamp at 0.9 pA passes, at 1.1 pA fails} -body {
     list [holds clamp_in {over_out 0.3544}] [holds clamp_out {over_out 0.3596}]
