@@ -33,16 +33,17 @@ print settled
 set settled_v = "$&settled"
 tran 0.1u $&stop
 let error_mv = abs(v(out) - $settled_v) * 1e3
-meas tran t_last when error_mv=10 cross=last
 meas tran error_end_mv find error_mv at=$&stop
 let vref_f_mv = (v(xchannel.vref_f) - v(vref)) * 1e3
 meas tran vref_f_end_mv find vref_f_mv at=$&stop
 
-* OUT still out of the band at the end has not settled within the run
+* OUT still out of the band at the end has not settled within the run, and
+* its last entry into the band is only looked for where it has one
 if error_end_mv > 10
   echo "OUT is still outside 10 mV of its settled value at the end of the run"
   let settle_us = (stop - ramp) * 1e6
 else
+  meas tran t_last when error_mv=10 cross=last
   let settle_us = (t_last - ramp) * 1e6
 end
 print settle_us
