@@ -4,150 +4,11 @@
 
 set cell  pseudo_resistor
 set root  [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root layout lib.tcl]
+namespace import layout::*
 set sizes [file join $root netlist sizes.tcl]
 set gds   [file join $root build gds $cell.gds]
 set part  $gds.part
-
-#------------------------------------------------------------------------------
-# Sizes
-#------------------------------------------------------------------------------
-
-proc read_sizes {path cell} {
-    if {![file readable $path]} {
-        error "sizes file $path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set found [dict create]
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[catch {llength $line} count] || $count != 2} {
-            error "$path:$number: expected 'name value', got '$line'"
-        }
-        lassign $line name value
-        if {![string is double -strict $value]} {
-            error "$path:$number: value of $name is not a number: '$value'"
-        }
-        if {[dict exists $found $name]} {
-            error "$path:$number: $name is given twice"
-        }
-        dict set found $name $value
-    }
-
-    set wanted {w l nf cz_w cz_l}
-    set missing {}
-    foreach key $wanted {
-        if {![dict exists $found $cell.$key]} {
-            lappend missing $cell.$key
-        }
-    }
-    if {[llength $missing]} {
-        error "$path lacks [join $missing {, }]"
-    }
-    set result [dict create]
-    foreach key $wanted {
-        dict set result $key [dict get $found $cell.$key]
-    }
-    return $result
-}
-
-# Size in nm, which must lie on the given grid.
-proc to_nm {name value grid} {
-    set nm [expr {round($value * 1000.0)}]
-    if {abs($value * 1000.0 - $nm) > 1e-6 || $nm % $grid} {
-        error "$name = $value um is not a multiple of [expr {$grid / 1000.0}] um"
-    }
-    return $nm
-}
-
-proc in_range {name value low high} {
-    if {$value < $low || $value > $high} {
-        error "$name = $value is outside $low to $high"
-    }
-}
-
-#------------------------------------------------------------------------------
-# Drawing helpers (nm)
-#------------------------------------------------------------------------------
-
-proc um {nm} {
-    return [format %.3fum [expr {$nm / 1000.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-               [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc centred {layer x y width height} {
-    set half_width  [expr {$width / 2}]
-    set half_height [expr {$height / 2}]
-    rect $layer [expr {$x - $half_width}] [expr {$y - $half_height}] \
-                [expr {$x + $half_width}] [expr {$y + $half_height}]
-}
-
-# Band of the given width just inside the outline x1 y1 x2 y2.
-proc ring {layer x1 y1 x2 y2 width} {
-    rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
-    rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
-    rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
-    rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
-}
-
-# Tap ring: 0.29 um of diffusion, li and metal1 over a 0.17 um contact row.
-# The contacts stop short of the corners, where the tap and li could not
-# enclose them by 0.12 um and 0.08 um in one direction.
-proc tap_ring {diffusion contact x1 y1 x2 y2} {
-    ring $diffusion $x1 $y1 $x2 $y2 290
-    ring li         $x1 $y1 $x2 $y2 290
-    ring m1         $x1 $y1 $x2 $y2 290
-    foreach layer [list $contact mcon] {
-        rect $layer [expr {$x1 + 500}] [expr {$y1 + 60}]  [expr {$x2 - 500}] [expr {$y1 + 230}]
-        rect $layer [expr {$x1 + 500}] [expr {$y2 - 230}] [expr {$x2 - 500}] [expr {$y2 - 60}]
-        rect $layer [expr {$x1 + 60}]  [expr {$y1 + 500}] [expr {$x1 + 230}] [expr {$y2 - 500}]
-        rect $layer [expr {$x2 - 230}] [expr {$y1 + 500}] [expr {$x2 - 60}]  [expr {$y2 - 500}]
-    }
-}
-
-# Via areas as Magic draws them: the cut plus its own metal enclosure.
-array set via_size {via1 260 via2 280 via3 320}
-
-proc via {type x y} {
-    centred $type $x $y $::via_size($type) $::via_size($type)
-}
-
-# Via1 on a 0.23 um metal1 stripe, which is narrower than the via: a pad
-# gives the 0.03 um enclosure along the stripe.
-proc stripe_via {x y direction} {
-    if {$direction eq "vertical"} {
-        centred m1 $x $y 260 320
-    } else {
-        centred m1 $x $y 320 260
-    }
-    via via1 $x $y
-}
-
-proc label_port {name layer x y index} {
-    box values [um [expr {$x - 100}]] [um [expr {$y - 100}]] [um [expr {$x + 100}]] [um [expr {$y + 100}]]
-    label $name c $layer
-    port make $index
-}
-
-proc to_nm_internal {value} {
-    return [expr {round([magic::i2u $value] * 1000.0)}]
-}
-
-proc kit_rule {name} {
-    return [expr {round([dict get $sky130::ruleset $name] * 1000.0)}]
-}
 
 #------------------------------------------------------------------------------
 # Device pocket
@@ -163,7 +24,7 @@ proc device_parameters {} {
 proc device_outline {} {
     box values 0 0 0 0
     set generated [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt {*}[device_parameters]]
-    return [lmap value [cellname list property $generated FIXED_BBOX] {to_nm_internal $value}]
+    return [lmap value [cellname list property $generated FIXED_BBOX] {internal_nm $value}]
 }
 
 # Places a transistor at cx cy and wires it as a diode. The comb under the
@@ -172,15 +33,7 @@ proc device_outline {} {
 proc pocket {instance outline source_side cx cy} {
     global device
 
-    # gencell puts the ring's lower left corner at the box
-    lassign $outline llx lly
-    set x [expr {$cx + $llx}]
-    set y [expr {$cy + $lly}]
-    box values [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt $instance {*}[device_parameters]
-    if {[instance list celldef $instance] eq ""} {
-        error "transistor $instance was not placed"
-    }
+    place $instance sky130_fd_pr__nfet_01v8_lvt [device_parameters] $cx $cy
 
     set fingers $device(fingers)
     set pitch   $device(pitch)
@@ -242,29 +95,30 @@ proc pocket {instance outline source_side cx cy} {
 proc build {} {
     global cell sizes gds part device
 
-    set size [read_sizes $sizes $cell]
-    dict with size {}
-    in_range $cell.w $w 0.5 8
-    in_range $cell.l $l 0.5 4
-    in_range $cell.cz_w $cz_w 2 30
-    in_range $cell.cz_l $cz_l 2 30
-    if {![string is integer -strict $nf] || $nf < 1} {
+    set size [read_sizes $sizes [dict create $cell.w length $cell.l length $cell.nf count \
+        $cell.cz_w length $cell.cz_l length]]
+    set width      [dict get $size $cell.w]
+    set nf         [dict get $size $cell.nf]
+    set cap_width  [dict get $size $cell.cz_w]
+    set cap_length [dict get $size $cell.cz_l]
+    in_range $cell.w $width 500 8000
+    in_range $cell.l [dict get $size $cell.l] 500 4000
+    in_range $cell.cz_w $cap_width 2000 30000
+    in_range $cell.cz_l $cap_length 2000 30000
+    if {$nf < 1} {
         error "$cell.nf = $nf is not a whole number of 1 or more"
     }
 
     # the schematic's w is the total over all fingers
-    set width [to_nm $cell.w $w 10]
     set device(fingers) $nf
-    set device(length)  [to_nm $cell.l $l 10]
+    set device(length)  [dict get $size $cell.l]
     set device(finger)  [expr {$width / $nf}]
     if {$device(finger) * $nf != $width || $device(finger) % 10} {
-        error "$cell.w / nf = [expr {double($w) / $nf}] um is not a multiple of 0.01 um"
+        error "$cell.w / nf = [expr {$width / 1000.0 / $nf}] um is not a multiple of 0.01 um"
     }
     if {$device(finger) < 420} {
-        error "$cell.w / nf = [expr {double($w) / $nf}] um is below the 0.42 um minimum finger"
+        error "$cell.w / nf = [expr {$width / 1000.0 / $nf}] um is below the 0.42 um minimum finger"
     }
-    set cap_width  [to_nm $cell.cz_w $cz_w 10]
-    set cap_length [to_nm $cell.cz_l $cz_l 10]
 
     drc off
     crashbackups stop
@@ -301,7 +155,6 @@ proc build {} {
     set bus4_low    [expr {$pocket_y + $outer_y + 500}]
     set bus4_top    [expr {$pocket_y + $outer_y + 1300}]
     set bus3_low    [expr {$pocket_y + $outer_y + 1800}]
-    set cap_x       [expr {$middle - $plate_width / 2}]
     set cap_y       [expr {$pocket_y + $outer_y + 2500}]
 
     #--------------------------------------------------------------------------
@@ -320,15 +173,8 @@ proc build {} {
     # C_Z and buses
     #--------------------------------------------------------------------------
 
-    box values [um $cap_x] [um $cap_y] [um $cap_x] [um $cap_y]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cz \
-        w [expr {$cap_width / 1000.0}] l [expr {$cap_length / 1000.0}]
-    if {[instance list celldef cz] eq ""} {
-        error "C_Z was not placed"
-    }
-    select cell cz
-    lassign [lmap value [box values] {to_nm_internal $value}] cap_left cap_bottom cap_right cap_top
-    select clear
+    set cz [mim cz $cap_width $cap_length $middle [expr {$cap_y + 200 + $cap_length / 2}]]
+    lassign [dict get $cz outline] cap_left cap_bottom cap_right cap_top
 
     # VINT bus on metal3 into the bottom plate
     foreach pocket [list $forward $reverse] {

@@ -12,7 +12,7 @@ set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 proc generate {name text} {
     set root [file join $::folder $name]
     file mkdir [file join $root layout] [file join $root netlist]
-    file copy -force layout/pseudo_resistor.tcl [file join $root layout]
+    file copy -force layout/pseudo_resistor.tcl layout/lib.tcl [file join $root layout]
     if {$text ne ""} {
         write_file [file join $root netlist sizes.tcl] $text
     }
