@@ -5,8 +5,8 @@
 pseudo_resistor.w        4
 pseudo_resistor.l        1
 pseudo_resistor.nf       1
-amp.w_pair               362.23
-amp.nf_pair              37
+amp.w_pair               362.40
+amp.nf_pair              40
 amp.l_pair               0.5
 amp.w_load               1.41
 amp.l_load               4.76

@@ -27,8 +27,8 @@ XRF2  TF1   VDD   TG    VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20
 XCT   VSS   TG    VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=10 mult=10
 
 * input pair, VG inverting
-XM1   D1    VG     T1   VSS sky130_fd_pr__nfet_01v8_lvt w=362.23 l=0.5 nf=37
-XM2   D2    VREF_F T1   VSS sky130_fd_pr__nfet_01v8_lvt w=362.23 l=0.5 nf=37
+XM1   D1    VG     T1   VSS sky130_fd_pr__nfet_01v8_lvt w=362.40 l=0.5 nf=40
+XM2   D2    VREF_F T1   VSS sky130_fd_pr__nfet_01v8_lvt w=362.40 l=0.5 nf=40
 XR1   VDD   D1     VSS  sky130_fd_pr__res_high_po w=1.41 l=4.76
 XR2   VDD   D2     VSS  sky130_fd_pr__res_high_po w=1.41 l=4.76
 

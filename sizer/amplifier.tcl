@@ -54,9 +54,10 @@ proc amplifier::mim {side {corner nom}} {
     expr {$ca * ($side + $dw) * ($side + $dw)}
 }
 
-# a width on the 0.01 um grid, split into fingers of at most 10 um
-proc amplifier::fingers {width} {
-    set nf [expr {max(1, int(ceil($width / 10.0 - 1e-9)))}]
+# A width on the 0.01 um grid, split into fingers of at most 10 um, their
+# count a whole multiple of the given one
+proc amplifier::fingers {width {multiple 1}} {
+    set nf [expr {max(1, int(ceil($width / 10.0 / $multiple - 1e-9))) * $multiple}]
     set finger [expr {round($width / $nf * 100.0) / 100.0}]
     list [format %.2f [expr {$finger * $nf}]] $nf
 }
@@ -234,7 +235,10 @@ proc amplifier::size {targets tt folder} {
     set r_load [res_high_po $w_load $l_load]
     set lvt [dict get $tables nfet_01v8_lvt]
     set width [pair_width $lvt $l_pair $i_pair $r_load $c_in]
-    lassign [fingers $width] w_pair nf_pair
+
+    # The layout splits each side into four equal units, two in each of
+    # its ABBA rows, so the fingers come in fours.
+    lassign [fingers $width 4] w_pair nf_pair
 
     # folded cascode
     set id_w_fold [gmid::at_gm_id $lvt $l_fold $gm_id_fold id_w]
