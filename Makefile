@@ -6,7 +6,7 @@ SHELL   := bash
 TARGETS := sizer/targets/channel.txt
 LIMITS  := signoff/channel.limits.toml
 CONFIG  := signoff/channel.toml
-CELLS   := pseudo_resistor
+CELLS   := pseudo_resistor tia_amp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all tables flicker-check supply-events sizes layout digital verilog signoff unit test clean FORCE
@@ -79,7 +79,7 @@ sizes:
 
 layout: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl netlist/sizes.tcl
+build/gds/%.gds: layout/%.tcl layout/lib.tcl netlist/sizes.tcl
 	mkdir -p build/gds build/magic
 	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 

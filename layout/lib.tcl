@@ -142,6 +142,17 @@ proc layout::tap_ring {diffusion contact x1 y1 x2 y2} {
     }
 }
 
+# Tap strip of the same make as a ring's side, from x1 to x2 centred on y,
+# for a ring's sides to join
+proc layout::tap_strip {diffusion contact x1 x2 y} {
+    foreach layer [list $diffusion li m1] {
+        rect $layer $x1 [expr {$y - 145}] $x2 [expr {$y + 145}]
+    }
+    foreach layer [list $contact mcon] {
+        rect $layer [expr {$x1 + 500}] [expr {$y - 85}] [expr {$x2 - 500}] [expr {$y + 85}]
+    }
+}
+
 proc layout::via {type x y} {
     variable via_size
     set size [dict get $via_size $type]
@@ -242,23 +253,27 @@ proc layout::shift {instance dx dy} {
 }
 
 # Transistor without its own guard ring, centred at x y. The gate contacts
-# of each row are joined by a metal1 bar. Returns the terminals: x of every
-# source or drain stripe, from left to right, x of every finger, and y of
-# the two gate rows.
-proc layout::mos {instance device w l nf x y} {
+# of each row in bars are joined by a metal1 bar. Returns the terminals: x
+# of every source or drain stripe, from left to right, x of every finger,
+# and y of the two gate rows.
+proc layout::mos {instance device w l nf x y {bars {top bottom}}} {
     set gate_to_diffcont [kit_rule gate_to_diffcont]
     set gate_to_polycont [kit_rule gate_to_polycont]
     set pitch [expr {$l + 2 * $gate_to_diffcont}]
     set parameters [list w [expr {$w / 1000.0}] l [expr {$l / 1000.0}] nf $nf guard 0]
     set outline [place $instance $device $parameters $x $y]
 
-    # outline expected from the kit's rules, which the terminals rely on
+    # Outline expected from the kit's rules, which the terminals rely on. The
+    # kit draws a pMOS device's own n-well, up to 0.18 um past the rest.
     set end [expr {$gate_to_diffcont + [kit_rule contact_size] / 2 + [kit_rule diff_surround]}]
     set reach [expr {$gate_to_polycont + [kit_rule contact_size] / 2 + [kit_rule poly_surround]}]
     lassign $outline left bottom right top
     set width [expr {($nf - 1) * $pitch + $l + 2 * $end}]
-    if {$right - $left != $width || $top - $bottom != $w + 2 * $reach} {
-        error "$instance is drawn [expr {$right - $left}] x [expr {$top - $bottom}] nm, the rules give $width x [expr {$w + 2 * $reach}] nm"
+    set height [expr {$w + 2 * $reach}]
+    set well_x [expr {$right - $left - $width}]
+    set well_y [expr {$top - $bottom - $height}]
+    if {$well_x < 0 || $well_x > 360 || $well_y < 0 || $well_y > 360} {
+        error "$instance is drawn [expr {$right - $left}] x [expr {$top - $bottom}] nm, the rules give $width x $height nm"
     }
 
     set stripes {}
@@ -271,9 +286,10 @@ proc layout::mos {instance device w l nf x y} {
     }
     set gate_y [expr {$w / 2 + $gate_to_polycont}]
 
-    # gate bars over the contact pads
+    # gate bars over the contact pads of the rows asked for
     set pad [expr {max($l - 2 * [kit_rule poly_surround], [kit_rule contact_size]) / 2 + 60}]
-    foreach row [list [expr {$y + $gate_y}] [expr {$y - $gate_y}]] {
+    foreach bar $bars {
+        set row [expr {$bar eq "top" ? $y + $gate_y : $y - $gate_y}]
         rect m1 [expr {[lindex $fingers 0] - $pad}] [expr {$row - 115}] \
                 [expr {[lindex $fingers end] + $pad}] [expr {$row + 115}]
     }
@@ -298,16 +314,18 @@ proc layout::stripes {device parity} {
 
 # MIM capacitor with its capm centred at x y. The bottom plate is metal3
 # over the whole outline, 0.2 um past the capm and further on the right
-# under the plate's own contact, and the top plate is the metal4 square
-# over the capm contact.
-proc layout::mim {instance w l x y} {
-    set outline [place $instance sky130_fd_pr__cap_mim_m3_1 [list w [expr {$w / 1000.0}] l [expr {$l / 1000.0}]] $x $y]
+# under the plate's own contact, and the top plate is the metal4 over the
+# capm contact, a strip of the given percent of the width about the centre.
+proc layout::mim {instance w l x y {coverage 100}} {
+    set parameters [list w [expr {$w / 1000.0}] l [expr {$l / 1000.0}] ccov $coverage]
+    set outline [place $instance sky130_fd_pr__cap_mim_m3_1 $parameters $x $y]
     set left [lindex $outline 0]
     set outline [shift $instance [expr {$x - ($left + 200 + $w / 2)}] 0]
     set capm [list [expr {$x - $w / 2}] [expr {$y - $l / 2}] [expr {$x + $w / 2}] [expr {$y + $l / 2}]]
     lassign $capm left bottom right top
+    set contact [expr {max(($w - 400) * $coverage / 100, 320) / 2 + 5}]
     dict create outline $outline capm $capm \
-        top_plate [list [expr {$left + 195}] [expr {$bottom + 195}] [expr {$right - 195}] [expr {$top - 195}]]
+        top_plate [list [expr {$x - $contact}] [expr {$bottom + 195}] [expr {$x + $contact}] [expr {$top - 195}]]
 }
 
 # High-resistance poly resistor of width 1.41 um centred at x y. Returns the
@@ -392,7 +410,8 @@ proc layout::centroid {positions kind} {
 }
 
 # Places the array with its centre at x y: units of the given fingers,
-# dummies of one finger, all of width w and length l. Returns each unit's
+# dummies of one finger, all of width w and length l. A's gates are joined
+# on the upper contact row and B's on the lower one. Returns each unit's
 # kind, row and terminals.
 proc layout::place_array {prefix device w l fingers rows gap row_pitch x y} {
     set pitch [expr {$l + 2 * [kit_rule gate_to_diffcont]}]
@@ -403,7 +422,8 @@ proc layout::place_array {prefix device w l fingers rows gap row_pitch x y} {
         lassign $position kind row column cx cy
         set nf [expr {$kind eq "D" ? 1 : $fingers}]
         set name $prefix[string tolower $kind]_${row}_$column
-        set placed [mos $name $device $w $l $nf [expr {$x + $cx}] [expr {$y + $cy}]]
+        set bars [dict get {A top B bottom D top} $kind]
+        set placed [mos $name $device $w $l $nf [expr {$x + $cx}] [expr {$y + $cy}] $bars]
         lappend units [dict merge $placed [dict create kind $kind row $row column $column]]
     }
     return $units

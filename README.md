@@ -11,8 +11,9 @@ lock-in amplifier for contactless optical sensors with sub-pS resolution"
 
 Every cell is sized by a Tcl sizing tool, which writes its SPICE netlist and
 a sizes file. A Magic Tcl generator draws the cell's layout from the same
-sizes file, and ngspice benches characterise it at the corners of the
-specification.
+sizes file through the kit's device generators and the shared procedures
+of layout/lib.tcl, and ngspice benches characterise it at the corners of
+the specification.
 
 ## 1. State
 
@@ -21,7 +22,7 @@ The table lists the cells built so far.
 | cell | netlist | layout | benches |
 |---|---|---|---|
 | pseudo_resistor | netlist/pseudo_resistor.spice | layout/pseudo_resistor.tcl | bench/pseudo_resistor.sp |
-| tia_amp | netlist/tia_amp.spice | not yet | bench/tia_open.sp, bench/tia_cin.sp, bench/tia_swing.sp, bench/tia_noise.sp |
+| tia_amp | netlist/tia_amp.spice | layout/tia_amp.tcl | bench/tia_open.sp, bench/tia_cin.sp, bench/tia_swing.sp, bench/tia_noise.sp |
 | aux_amp_oa1, aux_amp_oa2 | netlist/aux_amp.spice | not yet | bench/aux_open.sp, bench/aux_offset.sp |
 | bias | netlist/bias.spice | not yet | bench/bias_op.sp, bench/bias_startup.sp, bench/supply.sp |
 | servo | netlist/servo.spice | not yet | bench/loop.sp |
