@@ -27,9 +27,15 @@ proc noise_split::read_raw {path} {
         || ![regexp -line {^No\. Points:\s*(\d+)\s*$} $text -> points]} {
         error "$path has no variable or point count"
     }
-    if {![regexp {\nVariables:\s*\n(.*?)\nValues:\s*\n(.*)$} $text -> header body]} {
+    # Sections found by index, because a regular expression across the text
+    # took minutes on the raw file of an extracted cell.
+    set start [string first "\nVariables:" $text]
+    set end [string first "\nValues:" $text]
+    if {$start < 0 || $end < $start} {
         error "$path has no Variables or Values section"
     }
+    set header [string range $text [expr {$start + 11}] [expr {$end - 1}]]
+    set body [string range $text [expr {$end + 8}] end]
     set names {}
     foreach line [split [string trim $header] \n] {
         if {[llength $line] < 2 || [lindex $line 0] != [llength $names]} {
