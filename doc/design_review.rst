@@ -359,6 +359,27 @@ With the checked start the copy gives 22.3 MHz at the cold corner against
        to the earlier one at every corner and leakage, VREF_F within 10 µV
        of its value at reltol 1e-6, and the four offset samples and the
        loop sample of the case.
+   * - L7
+     - high
+     - The faults ma_equal_mb, tail_filter_removed and pair_w_half
+       patched the schematic netlist alone, while the generators draw
+       from netlist/sizes.tcl. Once a cell is laid out, its extracted
+       netlist keeps the circuit without the fault, which is then caught
+       by LVS or not at all.
+     - Every fault patches the sizes file or the generator together with
+       the netlist, is built in its copy with ``make layout`` and is aimed
+       at the row on the extracted netlist once its cell is laid out. The
+       tia_amp generator takes the tail sinks' gate net from one line,
+       which tail_filter_removed changes with the netlist. Its copy passes
+       DRC and LVS and reads 67 to 96 fA/√Hz at 500 kHz over the corners
+       on the extracted cell (``signoff sim signoff/channel.toml
+       tia_noise`` in the patched copy), against the 55 fA/√Hz of
+       tia_noise. pair_w_half halves amp.w_pair in the sizes file and the
+       netlist, and cz_quarter already patched the sizes file. ma_equal_mb
+       patches servo.spice alone until the servo is laid out.
+     - Fault entry tail_filter_removed on spec:tia_noise, built with
+       ``make layout``; cz_quarter and cz_quarter_corners, built with
+       ``make layout``; listed miss channel-3.2 for pair_w_half.
    * - L8
      - medium
      - signoff draws a row's samples at the typical corner only, so

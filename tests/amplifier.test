@@ -178,8 +178,9 @@ test amplifier-4.6 {the failing case meets 80 fA at 500 kHz} -body {
 # reference diode.
 test amplifier-4.7 {without the tail-gate filter the case fails again, led by the diode} -body {
     set copy [file join $folder unfiltered]
-    file mkdir $copy/netlist
+    file mkdir $copy/netlist $copy/layout
     file copy -force netlist/tia_amp.spice $copy/netlist
+    file copy -force layout/tia_amp.tcl $copy/layout
     exec patch -p1 -d $copy -i [file normalize tests/faults/tail_filter_removed.patch]
     set run [file join $folder ideal_unfiltered]
     set values [ideal_case $copy/netlist/tia_amp.spice $run]
