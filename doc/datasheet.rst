@@ -59,3 +59,51 @@ The compensation unit is 25.35 fF (3.41 µm square), not the published
 300 fF at the low cap corner, and the chosen unit leaves at most 8.6 fF at
 the three specified C_E values and cap corners. The table of both is in
 netlist/report.txt, written by the sizer.
+
+
+1.3 TIA amplifier after extraction
+----------------------------------
+
+A0 with C_F is laid out in 125.0 µm x 85.8 µm, 10716 µm² against the
+7000 µm² of the floorplan's budget. The input pair is a common-centroid
+array of four ten-finger units a side in rows ABBA and BAAB, with a dummy
+finger at both ends of every row, inside a p+ ring on VSS. The Miller
+capacitors lie over the tail-gate MOS capacitor, which sits under a VSS
+plate on metal2, and C_F stands beside the pair's VG column.
+
+The rows of A0 are given below on the extracted cell and on the schematic
+(``signoff sim signoff/channel.toml tia_open tia_swing tia_noise``, with
+and without ``--schematic``). The noise bench takes the bias cell's
+schematic, which has no layout yet.
+
+=========  =============  ==============  ==============  ==============
+Row        Worst case     Extracted       Schematic       Limit
+=========  =============  ==============  ==============  ==============
+tia_gbw    fast           572.1 MHz       583.0 MHz       550 MHz or more
+tia_noise  slow, 3.44 pF  52.20 fA/√Hz    51.26 fA/√Hz    55 fA/√Hz or less
+tia_swing  slow           0.701 V         0.704 V         0.6 V or more
+=========  =============  ==============  ==============  ==============
+
+The extraction (``signoff extract signoff/channel.toml tia_amp``) adds the
+wiring capacitances below. The MIM devices keep their drawn sizes, and
+C_F's model gives 120.1 fF in ngspice at tt, as c_a (w + dw)(l + dw) does
+with the kit's 2 fF/µm² and 0.15 µm.
+
+==============  ====================
+Nets            Wiring capacitance
+==============  ====================
+VG, all         58.5 fF
+VG to D1        18.6 fF
+VG to OUT       2.6 fF (C_F + 2.2 %)
+GP to OUT       18.5 fF
+GN to OUT       18.0 fF
+OUT to VREF_F   0.02 fF
+==============  ====================
+
+Magic counts a MIM's metal4 over its bottom plate at 0.084 fF/µm² on top
+of the device. With the metal4 over the whole capm that gave about 50 fF
+from GP and from GN to OUT, so the top plates' contacts cover a fifth of
+each capacitor's width. The capacitance at VG with OUT held
+(bench/tia_cin.sp) rises from 1.193 pF on the schematic to 1.326 pF on
+the extracted cell at tt, mostly from VG to D1 times the first stage's
+gain.
