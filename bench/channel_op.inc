@@ -19,6 +19,12 @@ optran 1 1 1 100n 10u 0
 * about 10 uV at the cold corner. Where that start lands on a false state, the
 * next steps take other paths of gmin stepping, at gmin 1e-14 and 1e-13,
 * and then source stepping alone, which can fail outright.
+
+* A bench that sets start_ac (points a decade, first and last frequency)
+* takes the operating point of that AC sweep, kept by keepopinfo, so that
+* the sweep does not solve it a second time. A mismatch sample needs gmin
+* stepping from the start on D1 and D2, which costs seconds on an
+* extracted A0.
 let start_false = 1
 foreach step 1 2 3 4
   if $step = 1
@@ -33,7 +39,15 @@ foreach step 1 2 3 4
   if $step = 4
     option gmin=1e-15 gminsteps=0
   end
-  op
+  set start_before = $curplot
+  if $?start_ac
+    ac dec $start_ac
+    set start_sweep = $curplot
+    setplot previous
+  else
+    op
+  end
+  strcmp start_same $curplot $start_before
 
   * A true operating point has VREF_F on VREF, the pseudo-resistor within
   * its headroom, no current in M_b, whose drain RB has no other DC path,
@@ -60,7 +74,7 @@ foreach step 1 2 3 4
   let start_clamps[15] = @dlint[id]
   let start_clamp_pa = vecmax(start_clamps) * 1e12
   let start_por_v = v(xchannel.xbias.por)
-  let start_false = abs(start_vref_f_mv) gt 1 or start_headroom_v gt 0.45 or abs(start_rb_rs_mv) gt 0.1 or start_clamp_pa gt 1 or start_por_v gt 0.1
+  let start_false = abs(start_vref_f_mv) gt 1 or start_headroom_v gt 0.45 or abs(start_rb_rs_mv) gt 0.1 or start_clamp_pa gt 1 or start_por_v gt 0.1 or $start_same eq 0
   if start_false = 0
     break
   end
@@ -70,4 +84,7 @@ let start_step = $step
 print start_step start_vref_f_mv start_headroom_v start_rb_rs_mv start_clamp_pa start_por_v
 if start_false
   echo "Error: no start of the channel's own: VREF_F, VINT, RB, a clamp or POR is off"
+end
+if $?start_ac
+  setplot $start_sweep
 end

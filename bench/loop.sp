@@ -33,13 +33,14 @@ ileak 0   vg dc {idc}
 
 .param ileak={idc}
 .include channel_start.inc
+.option keepopinfo
 
 .control
+alter v.xchannel.vp ac = 1
+set start_ac = ( 40 100 10meg )
 .include channel_op.inc
 
-* voltage injection, T_v = -v(driver) / v(load)
-alter v.xchannel.vp ac = 1
-ac dec 40 100 10meg
+* voltage injection, T_v = -v(driver) / v(load), swept by the start
 let tv = -v(xchannel.vint_s) / v(xchannel.vint)
 set injected = $curplot
 

@@ -33,9 +33,11 @@ proc standin {name params {drop {}}} {
         ".subckt servo_standin vdd" \
         "vra ra 0 {vdd + over_ra}" "vrs rs 0 0.9" "vrb rb rs {rbrs}" \
         "vn1 rn1 0 0.9" "vn2 rn2 0 0.9" "vn3 rn3 0 0.9" ".ends"]
+    # KLU finds no matrix entry for a nodeset on a net that only sources
+    # drive, so the stand-in keeps ngspice's default solver
     foreach line [split [read_file bench/channel_start.inc] \n] {
         regexp {^\S*} $line first
-        if {$first ni $drop} {
+        if {$first ni [list .options {*}$drop]} {
             lappend deck $line
         }
     }
