@@ -21,10 +21,10 @@ XRF6  TF5   VDD   TG    VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20
 XCT   VSS   TG    VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=4 mult=4
 
 * input pair and mirror load
-XM1   A     INN   T   VSS sky130_fd_pr__nfet_01v8_lvt w=363.71 l=1 nf=37
-XM2   B     INP   T   VSS sky130_fd_pr__nfet_01v8_lvt w=363.71 l=1 nf=37
-XM3   A     A     VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17.4 l=4
-XM4   B     A     VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17.4 l=4
+XM1   A     INN   T   VSS sky130_fd_pr__nfet_01v8_lvt w=364.00 l=1 nf=40
+XM2   B     INP   T   VSS sky130_fd_pr__nfet_01v8_lvt w=364.00 l=1 nf=40
+XM3   A     A     VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17.36 l=4
+XM4   B     A     VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17.36 l=4
 
 * second stage and compensation
 XM6   OUT   B     VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.15 l=0.5 nf=1
@@ -52,10 +52,10 @@ XRF6  TF5   VDD   TG    VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20
 XCT   VSS   TG    VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=4 mult=4
 
 * input pair and mirror load
-XM1   A     INN   T   VSS sky130_fd_pr__nfet_01v8_lvt w=268.65 l=1 nf=27
-XM2   B     INP   T   VSS sky130_fd_pr__nfet_01v8_lvt w=268.65 l=1 nf=27
-XM3   A     A     VDD VDD sky130_fd_pr__pfet_01v8_lvt w=34.7 l=4
-XM4   B     A     VDD VDD sky130_fd_pr__pfet_01v8_lvt w=34.7 l=4
+XM1   A     INN   T   VSS sky130_fd_pr__nfet_01v8_lvt w=268.52 l=1 nf=28
+XM2   B     INP   T   VSS sky130_fd_pr__nfet_01v8_lvt w=268.52 l=1 nf=28
+XM3   A     A     VDD VDD sky130_fd_pr__pfet_01v8_lvt w=34.72 l=4
+XM4   B     A     VDD VDD sky130_fd_pr__pfet_01v8_lvt w=34.72 l=4
 
 * second stage and compensation
 XM6   OUT   B     VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.91 l=0.5 nf=1

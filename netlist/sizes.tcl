@@ -23,10 +23,10 @@ amp.cm_side              21.59
 amp.cf_side              7.60
 amp.n_filter             2
 amp.m_filter             10
-aux1.w_pair              363.71
-aux1.nf_pair             37
+aux1.w_pair              364.00
+aux1.nf_pair             40
 aux1.l_pair              1
-aux1.w_mirror            17.4
+aux1.w_mirror            17.36
 aux1.l_mirror            4
 aux1.w_drive             4.15
 aux1.nf_drive            1
@@ -36,10 +36,10 @@ aux1.m_out               6
 aux1.l_zero              24.45
 aux1.cc_side             22.05
 aux1.cc_m                4
-aux2.w_pair              268.65
-aux2.nf_pair             27
+aux2.w_pair              268.52
+aux2.nf_pair             28
 aux2.l_pair              1
-aux2.w_mirror            34.7
+aux2.w_mirror            34.72
 aux2.l_mirror            4
 aux2.w_drive             6.91
 aux2.nf_drive            1

@@ -91,9 +91,11 @@ proc aux::size {targets variant} {
     set a_pair [pelgrom nfet_01v8_lvt]
     set a_mirror [pelgrom pfet_01v8_lvt]
 
-    # mirror load in strong inversion, for its share of the offset
+    # Mirror load in strong inversion, for its share of the offset. The
+    # layout splits each side into four equal units, so the width comes in
+    # steps of 0.04 um.
     set id_w_mirror [gmid::at_gm_id $plvt $l_mirror $gm_id_mirror id_w]
-    set w_mirror [expr {round($i_pair / $id_w_mirror * 10.0) / 10.0}]
+    set w_mirror [format %.2f [expr {round($i_pair / $id_w_mirror / 0.04) * 0.04}]]
     set mirror_term [expr {2.0 * $a_mirror * $a_mirror / ($w_mirror * $l_mirror)}]
 
     # Pair width from the offset target, gm/ID following the width. A wider
@@ -113,7 +115,8 @@ proc aux::size {targets variant} {
         }
         set width [expr {max(1.0, 2.0 * $a_pair * $a_pair / ($l_pair * $room))}]
     }
-    lassign [amplifier::fingers $width] w_pair nf_pair
+    # four units a side in the common-centroid rows of the layout
+    lassign [amplifier::fingers $width 4] w_pair nf_pair
     set gm1 [expr {[gmid::at_id_w $lvt $l_pair [expr {$i_pair / $w_pair}] gm_id] * $i_pair}]
 
     # Miller capacitor from the unity-gain frequency

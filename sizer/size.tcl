@@ -214,6 +214,13 @@ proc sizer::aux_report {targets sizes corners} {
         incr index
     }
 
+    # common-centroid units of the layout
+    foreach variant {aux1 aux2} name {OA_1 OA_2} {
+        set nf [dict get $sizes $variant.nf_pair]
+        lappend lines [format "# %s: pair in 4 units a side of %d fingers of %.2f um, mirror in 4 units a side of %.2f um" \
+            $name [expr {$nf / 4}] [expr {[dict get $sizes $variant.w_pair] / $nf}] [expr {[dict get $sizes $variant.w_mirror] / 4.0}]]
+    }
+
     # ripple on RA at R(M_a) = R1/4 and R1/2
     set r1 [targets::positive $targets servo.r1]
     set c_ra [targets::positive $targets servo.c_ra]
