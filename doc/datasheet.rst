@@ -106,3 +106,59 @@ each capacitor's width. The capacitance at VG with OUT held
 (bench/tia_cin.sp) rises from 1.193 pF on the schematic to 1.326 pF on
 the extracted cell at tt, mostly from VG to D1 times the first stage's
 gain.
+
+
+1.4 Auxiliary amplifiers after extraction
+-----------------------------------------
+
+OA_1 and OA_2 are drawn by one generator from the sizes file. Each input
+pair is a common-centroid array of four units a side in rows ABBA and BAAB,
+with a dummy at both ends of every row, inside a p+ ring on VSS. The mirror
+load is drawn the same way in an n-well, with M6 in a row of its own above
+it. The Miller capacitors lie over the mirror, the sinks and the tail-gate
+MOS capacitor, whose wiring stays on metal1 and metal2, and RZ stands
+beside the cell's columns.
+
+The cells take the areas below (``signoff run signoff/channel.toml --only
+drc,lvs,pex``). Section 5.2 of the plan gives the whole servo 12000 µm²,
+of which the parts listed for each OA come to about 2700 µm², so the two
+cells alone are over the servo's budget.
+
+===========  ======================  ==========
+Cell         Outline                 Area
+===========  ======================  ==========
+aux_amp_oa1  76.0 µm x 87.8 µm       6707 µm²
+aux_amp_oa2  68.8 µm x 110.6 µm      7644 µm²
+===========  ======================  ==========
+
+The rows of OA_1 and OA_2 are given below on the extracted cells and on the
+schematic (``signoff sim signoff/channel.toml aux_open aux_offset``, with
+and without ``--schematic``). The offset rows are the sigma of 30 samples
+at tt.
+
+==============  ==========  ==============  ==============  ===============
+Row             Worst case  Extracted       Schematic       Limit
+==============  ==========  ==============  ==============  ===============
+aux_gbw_oa1     fast        13.77 MHz       14.08 MHz       10 MHz or more
+aux_pm_oa1      fast        53.3°           59.6°           45° or more
+aux_pm_oa2      fast        65.8°           70.7°           45° or more
+aux_noise_oa2   slow        8.91 nV/√Hz     8.91 nV/√Hz     12 nV/√Hz or less
+aux_offset_oa1  tt          0.401 mV        0.456 mV        0.6 mV or less
+aux_offset_oa2  tt          0.587 mV        0.551 mV        0.6 mV or less
+==============  ==========  ==============  ==============  ===============
+
+The extraction adds the wiring capacitances below. The coupling from OUT
+to TG comes from the Miller capacitors' bottom plates over the sinks'
+gates. It puts about 1 % of OUT on the tail gate above the filter's
+corner, which lowers the second stage's gain there and leaves the offset
+unchanged. Without mismatch the extracted cells keep the schematic's
+offset within 0.05 mV at every corner.
+
+==============  ==============  ==============
+Nets            OA_1            OA_2
+==============  ==============  ==============
+all wiring      761 fF          925 fF
+OUT to TG       23.1 fF         39.4 fF
+INP to B        27.7 fF         21.1 fF
+OUT to INP      0.29 fF         0.30 fF
+==============  ==============  ==============

@@ -64,4 +64,71 @@ test layout-2.3 {a garbled size of the amplifier fails} -body {
     list $status [string match "*value of amp.cm_side is not a number*" $output] $files
 } -result {1 1 {}}
 
+#------------------------------------------------------------------------------
+# aux_amp
+#------------------------------------------------------------------------------
+
+# Runs the OA generator for the given cell in a scratch copy, as generate
+# does, with CELL unset when cell is empty.
+proc generate_aux {name text cell} {
+    set root [file join $::folder $name]
+    file mkdir [file join $root layout] [file join $root netlist]
+    file copy -force layout/aux_amp.tcl layout/lib.tcl [file join $root layout]
+    write_file [file join $root netlist sizes.tcl] $text
+    set environment [expr {$cell eq "" ? [list -u CELL] : [list CELL=$cell]}]
+    set status [catch {exec env {*}$environment magic -dnull -noconsole -rcfile $::magicrc \
+        [file join $root layout aux_amp.tcl] </dev/null 2>@1} output]
+    list $status $output [lmap path [glob -nocomplain -directory [file join $root build gds] *] {file tail $path}]
+}
+
+proc set_size {text name value} {
+    regsub -line "^[string map {. \\.} $name] .*\$" $text [format "%-24s %s" $name $value]
+}
+
+test layout-3.1 {the committed sizes draw OA_1} -body {
+    lassign [generate_aux oa1 $good aux_amp_oa1] status output files
+    list $status $files
+} -result {0 aux_amp_oa1.gds}
+
+test layout-3.2 {no cell name or an unknown one fails and leaves no GDS} -body {
+    lassign [generate_aux no_cell $good ""] status output files
+    lassign [generate_aux oa3 $good aux_amp_oa3] status_2 output_2 files_2
+    list $status [string match "*set CELL to one of aux_amp_oa1, aux_amp_oa2*" $output] $files \
+         $status_2 [string match "*got 'aux_amp_oa3'*" $output_2] $files_2
+} -result {1 1 {} 1 1 {}}
+
+test layout-3.3 {pair fingers one group of four short of the committed count fail} -body {
+    set text [set_size $good aux1.w_pair 345.80]
+    set text [set_size $text aux1.nf_pair 38]
+    lassign [generate_aux pair_38 $text aux_amp_oa1] status output files
+    list $status [string match "*aux1.nf_pair = 38 cannot be split into 4 equal units*" $output] $files
+} -result {1 1 {}}
+
+test layout-3.4 {a mirror width 0.02 um off the four-unit step fails} -body {
+    lassign [generate_aux mirror_step [set_size $good aux2.w_mirror 34.74] aux_amp_oa2] status output files
+    list $status [string match "*aux2.w_mirror / 4 is not a multiple of 0.01 um*" $output] $files
+} -result {1 1 {}}
+
+test layout-3.5 {an odd count of Miller capacitors fails} -body {
+    lassign [generate_aux cc_odd [set_size $good aux1.cc_m 5] aux_amp_oa1] status output files
+    list $status [string match "*aux1.cc_m = 5 cannot fill two columns*" $output] $files
+} -result {1 1 {}}
+
+test layout-3.6 {an odd count of filter segments fails} -body {
+    lassign [generate_aux filter_odd [set_size $good aux.n_filter 5] aux_amp_oa2] status output files
+    list $status [string match "*aux.n_filter = 5*" $output] $files
+} -result {1 1 {}}
+
+test layout-3.7 {a garbled or missing size of OA_2 fails and names it} -body {
+    lassign [generate_aux cc_garbled [set_size $good aux2.cc_side 24.54um] aux_amp_oa2] status output files
+    lassign [generate_aux cc_missing [regsub -line {^aux2\.cc_side.*$} $good ""] aux_amp_oa2] status_2 output_2 files_2
+    list $status [string match "*value of aux2.cc_side is not a number*" $output] $files \
+         $status_2 [string match "*lacks aux2.cc_side*" $output_2] $files_2
+} -result {1 1 {} 1 1 {}}
+
+test layout-3.8 {a Miller capacitor side just past 30 um fails} -body {
+    lassign [generate_aux cc_wide [set_size $good aux1.cc_side 30.01] aux_amp_oa1] status output files
+    list $status [string match "*aux1.cc_side = 30.01 um is outside 2.0 to 30.0 um*" $output] $files
+} -result {1 1 {}}
+
 cleanupTests
