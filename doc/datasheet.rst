@@ -149,10 +149,9 @@ aux_offset_oa2  tt          0.587 mV        0.551 mV        0.6 mV or less
 
 The extraction adds the wiring capacitances below. The coupling from OUT
 to TG comes from the Miller capacitors' bottom plates over the sinks'
-gates. It puts about 1 % of OUT on the tail gate above the filter's
-corner, which lowers the second stage's gain there and leaves the offset
-unchanged. Without mismatch the extracted cells keep the schematic's
-offset within 0.05 mV at every corner.
+gates, and the rows above hold with it. Without mismatch the extracted
+cells keep the schematic's offset within 0.05 mV at every corner
+(``--samples 0``).
 
 ==============  ==============  ==============
 Nets            OA_1            OA_2
