@@ -27,6 +27,9 @@ iin   0    vg dc 0 ac 1
 xchannel vdd vss vg out cmp code0 code1 code2 code3 vref channel
 .include channel_start.inc
 
+* ngspice's noise analysis runs on Sparse 1.3 only
+.options sparse
+
 .control
 foreach case 1 2
   if $case = 2

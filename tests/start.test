@@ -136,14 +136,18 @@ test start-2.1 {labelled nets give the earlier start's operating point within 0.
 
 # The same check with reltol 1e-6 at its first step, a hundred times lower.
 # Cold sample 12 is where the default gmin left VREF_F 1.25 mV off.
-proc op_copy {name map} {
+proc op_copy {name map {start_map {}}} {
     set copy [file join $::folder $name]
     file mkdir $copy
-    file copy -force bench/offset.sp bench/channel_start.inc $copy
+    file copy -force bench/offset.sp $copy
+    write_file [file join $copy channel_start.inc] [string map $start_map [read_file bench/channel_start.inc]]
     write_file [file join $copy channel_op.inc] [string map $map [read_file bench/channel_op.inc]]
     file join $copy offset.sp
 }
-set tight [op_copy tight {"gmin=1e-15 reltol=1e-4" "gmin=1e-15 reltol=1e-6"}]
+
+# KLU finds no operating point at reltol 1e-6 at cold sample 12, so the
+# reference solves on Sparse 1.3
+set tight [op_copy tight {"gmin=1e-15 reltol=1e-4" "gmin=1e-15 reltol=1e-6"} {".options klu" ".options sparse"}]
 set leaky [op_copy leaky {"gmin=1e-15 reltol=1e-4" "gmin=1e-12 reltol=1e-4"}]
 
 proc vref_f_difference {name ileak seed} {
