@@ -38,9 +38,17 @@ meas tran t_ioa1 when error_oa1=0.01 fall=last
 meas tran t_ioa2 when error_oa2=0.01 fall=last
 
 * VREF_F settles on VREF, which the pseudo-resistor alone would take tens
-* of ms to reach, so its last entry into 10 mV shows the power-on short
+* of ms to reach, so its last entry into 10 mV shows the power-on short.
+* VREF_F still outside 10 mV at the end has not settled within the run,
+* and its last entry is only looked for where it has one.
 let error_f = abs(v(vref_f) - vref_end)
-meas tran t_vref_f when error_f=0.01 fall=last
+meas tran error_f_end find error_f at=1m
+if error_f_end > 0.01
+  echo "VREF_F is still outside 10 mV of VREF at the end of the run"
+  let t_vref_f = 1m
+else
+  meas tran t_vref_f when error_f=0.01 fall=last
+end
 meas tran t_por when v(xbias.por)=0.9 fall=last
 
 * VGA within 1 mV, about 3 % of R(M_a)

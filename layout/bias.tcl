@@ -482,7 +482,7 @@ proc build {} {
             error "bias.$name = [set $name] is not an even count of 2 or more"
         }
     }
-    foreach name {m_low m_x n_r1 cf_m cf1_m det_k ct_m} {
+    foreach name {m_low m_x n_r1 cf_m cf1_m det_k} {
         if {[set $name] < 1} {
             error "bias.$name = [set $name] is not a count of 1 or more"
         }
@@ -527,8 +527,12 @@ proc build {} {
     for {set k 0} {$k < $ct_m} {incr k} {
         lappend mims [mim ct$k $ct_side $ct_side [expr {$x0 + 200 + $ct_side / 2 + $k * $mim_pitch}] $mim_y]
     }
-    set mim_top [expr {$mim_bottom + $ct_side + 400}]
-    set mim_right [lindex [dict get [lindex $mims end] outline] 2]
+    set mim_top 0
+    set mim_right $x0
+    if {[llength $mims]} {
+        set mim_top [expr {$mim_bottom + $ct_side + 400}]
+        set mim_right [lindex [dict get [lindex $mims end] outline] 2]
+    }
     set base [expr {max($mim_top, [dict get $cap_b top]) + 1500}]
 
     #--------------------------------------------------------------------------
@@ -553,7 +557,7 @@ proc build {} {
         [spec swn switch_n {VREF_F VREF VREF_F1} POR]] $x0 $base]
 
     # capacitor gates out to the right on metal2 and up to the core row
-    set riser_x [expr {max([dict get $row_c right], $mim_right) + 1500}]
+    set riser_x [expr {max([dict get $row_c right], [dict get $cap_a right], [dict get $cap_b right], $mim_right) + 1500}]
     foreach capacitor [list $cap_b $cap_a] name {cf1 cf} net {VREF_F1 VREF_F} {
         set device [dict get $capacitor devices $name]
         set fx [lindex [dict get $device fingers] end]
@@ -724,38 +728,34 @@ proc build {} {
 
     # timing capacitor: bottom plates to VSS on the left, top plates joined
     # above them on metal4, where the PT trunk comes down
-    set plate_y [expr {$mim_y}]
-    rect m3 [expr {$vss_x - 200}] [expr {$plate_y - 400}] [expr {$x0 + 200}] [expr {$plate_y + 400}]
-    via2 $vss_x $plate_y vertical
-    set bar_y [expr {$mim_top + 700}]
-    set centres {}
-    foreach mim $mims {
-        lassign [dict get $mim top_plate] px1 - px2 py2
-        set cx [expr {($px1 + $px2) / 2}]
-        lappend centres $cx
-        rect m4 [expr {$cx - 300}] [expr {$py2 - 400}] [expr {$cx + 300}] [expr {$bar_y + 200}]
-    }
-    rect m4 [expr {[lindex $centres 0] - 300}] [expr {$bar_y - 200}] [expr {[lindex $centres end] + 300}] [expr {$bar_y + 200}]
-    lappend tracks(PT) [list MIM $bar_y [lindex $centres 0] [lindex $centres end]]
-
     set slot_low [expr {$x0 + 1000}]
     set slot_high [expr {$right_edge - 2000}]
-    set pt_low [expr {$slot_low + ([lindex $centres 0] - $slot_low + $trunk_pitch - 1) / $trunk_pitch * $trunk_pitch}]
-    set pt_high [expr {$slot_low + ([lindex $centres end] - $slot_low) / $trunk_pitch * $trunk_pitch}]
-    set trunks [assign_trunks $slot_low $slot_high [dict create PT [list $pt_low $pt_high]]]
-
-    # the PT bar is metal4 already, so its entry gets no track
-    set pt_tracks {}
-    foreach track $tracks(PT) {
-        if {[lindex $track 0] ne "MIM"} {
-            lappend pt_tracks $track
+    set fixed [dict create]
+    set bar_y [expr {$mim_top + 700}]
+    if {[llength $mims]} {
+        rect m3 [expr {$vss_x - 200}] [expr {$mim_y - 400}] [expr {$x0 + 200}] [expr {$mim_y + 400}]
+        via2 $vss_x $mim_y vertical
+        set centres {}
+        foreach mim $mims {
+            lassign [dict get $mim top_plate] px1 - px2 py2
+            set cx [expr {($px1 + $px2) / 2}]
+            lappend centres $cx
+            rect m4 [expr {$cx - 300}] [expr {$py2 - 400}] [expr {$cx + 300}] [expr {$bar_y + 200}]
         }
+        set first [lindex $centres 0]
+        set last [lindex $centres end]
+        rect m4 [expr {$first - 300}] [expr {$bar_y - 200}] [expr {$last + 300}] [expr {$bar_y + 200}]
+        dict set fixed PT [list \
+            [expr {$slot_low + ($first - $slot_low + $trunk_pitch - 1) / $trunk_pitch * $trunk_pitch}] \
+            [expr {$slot_low + ($last - $slot_low) / $trunk_pitch * $trunk_pitch}]]
     }
-    set tracks(PT) $pt_tracks
+    set trunks [assign_trunks $slot_low $slot_high $fixed]
     draw_tracks $trunks [dict create VSS $vss_x VDD $vdd_x]
-    set pt_x [dict get $trunks PT]
-    lassign [lsort -integer -index 1 $tracks(PT)] lowest
-    rect m4 [expr {$pt_x - 200}] [expr {$bar_y - 200}] [expr {$pt_x + 200}] [expr {[lindex $lowest 1] + 200}]
+    if {[llength $mims]} {
+        set pt_x [dict get $trunks PT]
+        lassign [lsort -integer -index 1 $tracks(PT)] lowest
+        rect m4 [expr {$pt_x - 200}] [expr {$bar_y - 200}] [expr {$pt_x + 200}] [expr {[lindex $lowest 1] + 200}]
+    }
 
     #--------------------------------------------------------------------------
     # Ports and labelled nets
