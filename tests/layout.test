@@ -64,4 +64,39 @@ test layout-2.3 {a garbled size of the amplifier fails} -body {
     list $status [string match "*value of amp.cm_side is not a number*" $output] $files
 } -result {1 1 {}}
 
+#------------------------------------------------------------------------------
+# bias
+#------------------------------------------------------------------------------
+
+test layout-3.1 {an odd count of N2 units fails and leaves no GDS} -body {
+    lassign [generate n2_odd [regsub -line {^bias\.m_n2.*$} $good "bias.m_n2                15"] bias] status output files
+    list $status [string match "*bias.m_n2 = 15 is not an even count*" $output] $files
+} -result {1 1 {}}
+
+test layout-3.2 {a resistor width other than the kit's 0.69 um fails} -body {
+    lassign [generate res_wide [regsub -line {^bias\.w_res.*$} $good "bias.w_res               1.41"] bias] status output files
+    list $status [string match "*bias.w_res = 1.41 um*" $output] $files
+} -result {1 1 {}}
+
+test layout-3.3 {a pseudo-resistor width that four fingers cannot split fails} -body {
+    lassign [generate pr_odd [regsub -line {^bias\.pr1_w.*$} $good "bias.pr1_w               28.13"] bias] status output files
+    list $status [string match "*bias.pr1_w = 28.13 um cannot be cut into four fingers*" $output] $files
+} -result {1 1 {}}
+
+test layout-3.4 {R_x segments just past 40 um fail, 40 um builds} -body {
+    lassign [generate rx_long [regsub -line {^bias\.l_r1.*$} $good "bias.l_r1                40.01"] bias] status output files
+    lassign [generate rx_40 [regsub -line {^bias\.l_r1.*$} $good "bias.l_r1                40"] bias] status_40 - files_40
+    list $status [string match "*bias.l_r1 = 40.01 um is outside*" $output] $files $status_40 [llength $files_40]
+} -result {1 1 {} 0 1}
+
+test layout-3.5 {a missing size of the bias cell fails and names it} -body {
+    lassign [generate ct_missing [regsub -line {^bias\.ct_side.*$} $good ""] bias] status output files
+    list $status [string match "*lacks bias.ct_side*" $output] $files
+} -result {1 1 {}}
+
+test layout-3.6 {no timing capacitor draws the cell without MIM} -body {
+    lassign [generate ct_none [regsub -line {^bias\.ct_m.*$} $good "bias.ct_m                0"] bias] status output files
+    list $status [llength $files]
+} -result {0 1}
+
 cleanupTests
