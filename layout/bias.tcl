@@ -210,9 +210,10 @@ proc place_specs {row specs x y gap supply tap_y {gates yes}} {
 }
 
 # Row in the substrate (n) or in an n-well (p) over a tap strip on its own
-# supply, from x and bottom. Returns the devices, the right end, the top
-# and the tap strip's y.
-proc device_row {row kind specs x bottom {gates yes}} {
+# supply, from x and bottom. The strip is tied at its left end, by the
+# caller on metal1 or here through a track. Returns the devices, the right
+# end, the top and the tap strip's y.
+proc device_row {row kind specs x bottom {gates yes} {tie edge}} {
     set supply [expr {$kind eq "n" ? "VSS" : "VDD"}]
     set height 0
     foreach spec $specs {
@@ -233,6 +234,10 @@ proc device_row {row kind specs x bottom {gates yes}} {
         tap_strip psd psc [expr {$x - 300}] [expr {$right + 300}] $tap_y
     } else {
         tap_strip nsd nsc [expr {$x - 300}] [expr {$right + 300}] $tap_y
+    }
+    if {$tie eq "track"} {
+        rect m1 [expr {$x - 860}] [expr {$tap_y - 145}] [expr {$x - 300}] [expr {$tap_y + 145}]
+        terminal $row $supply [expr {$x - 700}] $tap_y
     }
     dict create devices $placed left [expr {$x - 300}] right [expr {$right + 300}] \
         top $top tap_y $tap_y y $y kind $kind
@@ -590,6 +595,27 @@ proc build {} {
     set row_r [resistor_row R [list [list $l_rref {VSS NR}] [list $div_piece $vref_nets] \
         [list $div_piece $vc_nets] [list $l_r1 $rx_nets]] [expr {$x0 + 1100}] [expr {$top + 800}]]
     set top [route_row R [expr {$top + 800}]]
+
+    # Return of the replica current beside the resistors, in rows whose tap
+    # strips reach VSS through their tracks, so that no metal1 crosses the
+    # resistors.
+    set ns_count [expr {$m_x + 1}]
+    set k1_first [expr {$ns_count / 2}]
+    set k1_rest [expr {$ns_count - $k1_first}]
+    set k2_first [expr {($ns_count + 1) / 2}]
+    set k2_rest [expr {$ns_count - $k2_first}]
+    set side_x [expr {[dict get $row_r right] + 2500}]
+    set side_rows {}
+    foreach row {H I J K} specs [list \
+        [list [spec k1a n_low [list K1 {*}[alternate VSS KS $k1_first]] K1] [spec nk2 n_low {K2 K1} K2]] \
+        [list [spec k1b n_low [alternate VSS KS $k1_rest] K1]] \
+        [list [spec k2a n_low [alternate KS VC $k2_first] K2]] \
+        [list [spec k2b n_low [alternate VC KS $k2_rest] K2]]] {
+        set placed [device_row $row n $specs $side_x [expr {$top + 600}] yes track]
+        lappend side_rows $placed
+        set top [route_row $row [expr {$top + 600}]]
+        set top [expr {max($top, [dict get $placed top])}]
+    }
     set top [expr {max($top, [dict get $row_r top])}]
 
     #--------------------------------------------------------------------------
@@ -611,31 +637,6 @@ proc build {} {
         $x0 [expr {$top + 1500}]]
     set top [route_row P [expr {$top + 1500}]]
     set top [expr {max($top, [dict get $row_p top])}]
-
-    #--------------------------------------------------------------------------
-    # Return of the replica current, units of the low-current line
-    #--------------------------------------------------------------------------
-
-    set ns_count [expr {$m_x + 1}]
-    set k1_first [expr {$ns_count / 2}]
-    set k1_rest [expr {$ns_count - $k1_first}]
-    set k2_first [expr {($ns_count + 1) / 2}]
-    set k2_rest [expr {$ns_count - $k2_first}]
-    set row_h [device_row H n [list \
-        [spec k1a n_low [list K1 {*}[alternate VSS KS $k1_first]] K1] \
-        [spec nk2 n_low {K2 K1} K2]] $x0 [expr {$top + 800}]]
-    set top [route_row H [expr {$top + 800}]]
-    set top [expr {max($top, [dict get $row_h top])}]
-
-    set row_i [device_row I n [list [spec k1b n_low [alternate VSS KS $k1_rest] K1]] $x0 [expr {$top + 600}]]
-    set top [route_row I [expr {$top + 600}]]
-    set top [expr {max($top, [dict get $row_i top])}]
-
-    set row_j [device_row J n [list \
-        [spec k2a n_low [alternate KS VC $k2_first] K2] \
-        [spec k2b n_low [alternate VC KS $k2_rest] K2]] $x0 [expr {$top + 600}]]
-    set top [route_row J [expr {$top + 600}]]
-    set top [expr {max($top, [dict get $row_j top])}]
 
     #--------------------------------------------------------------------------
     # pMOS rows in one n-well
@@ -660,7 +661,9 @@ proc build {} {
         lappend mirror [spec o[incr index] p_unit [list VDD $net] VP]
     }
 
-    set well_bottom [expr {$top + 1500}]
+    # The well keeps 4.5 um from the deep n-well, which lies 0.43 um inside
+    # the pocket's edge.
+    set well_bottom [expr {max($top + 1500, [dict get $row_p top] + 4100)}]
     set row_d [device_row D p [concat $mirror [list \
         [spec sp pullup {SU VDD} VSS] \
         [spec dp det_p {DA VDD} DA] \
@@ -702,7 +705,7 @@ proc build {} {
     #--------------------------------------------------------------------------
 
     set right_edge [expr {max($right_edge, $well_right, [dict get $row_p right] + 1000)}]
-    foreach row [list $row_e $row_f $row_g $row_h $row_i $row_j] {
+    foreach row [list $row_e $row_f $row_g {*}$side_rows] {
         set right_edge [expr {max($right_edge, [dict get $row right] + 1000)}]
     }
     set vss_x 500
@@ -712,7 +715,7 @@ proc build {} {
     rect m2 0 0 1000 $height
     rect m2 [expr {$vdd_x - 500}] 0 $width $height
 
-    foreach row [list $cap_a $cap_b $row_c $row_r $row_h $row_i $row_j] {
+    foreach row [list $cap_a $cap_b $row_c $row_r] {
         set tap_y [dict get $row tap_y]
         rect m1 [expr {$vss_x - 130}] [expr {$tap_y - 145}] [dict get $row left] [expr {$tap_y + 145}]
         via1 $vss_x $tap_y
