@@ -448,13 +448,13 @@ proc draw_tracks {trunks supply_x} {
     }
 }
 
-# Track of a net in a row, as y and x
+# Track of a net, in the given row or the first, as x and y
 proc track_of {net {row ""}} {
     global tracks
     foreach track $tracks($net) {
         lassign $track found ty x1
         if {$row eq "" || $found eq $row} {
-            return [list [expr {$x1 + 0}] $ty]
+            return [list $x1 $ty]
         }
     }
     error "$net has no track in row $row"
@@ -643,10 +643,7 @@ proc build {} {
     #--------------------------------------------------------------------------
 
     # Outputs of VP in common centroid about P1 and P2
-    set outputs {}
-    foreach net {IB_A0 IB_OA1 IB_OA2} {
-        lappend outputs $net
-    }
+    set outputs {IB_A0 IB_OA1 IB_OA2}
     set order {}
     for {set k 0} {$k < $m_out / 2} {incr k} {
         lappend order {*}$outputs
