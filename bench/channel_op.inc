@@ -16,9 +16,12 @@ optran 1 1 1 100n 10u 0
 * pseudo-resistor holds, by up to 1.3 mV at the cold corner, and a reltol
 * of 1e-3 leaves it up to 0.32 mV off at tt. At gmin 1e-15 and reltol 1e-4
 * it lies within 10 uV of its value at reltol 1e-6, but for a scatter of
-* about 10 uV at the cold corner. Where that start lands on a false state, the
-* next steps take other paths of gmin stepping, at gmin 1e-14 and 1e-13,
-* and then source stepping alone, which can fail outright.
+* about 10 uV at the cold corner. The first step solves with the deck's
+* solver, KLU in the channel benches, which fails outright on some mismatch
+* samples of the extracted loop where Sparse 1.3 converges (tt, -3.5 nA,
+* sample 14). The second step repeats it on Sparse. Where a start lands on
+* a false state, the next steps take other paths of gmin stepping, at gmin
+* 1e-14 and 1e-13, and then source stepping alone, which can fail outright.
 
 * A bench that sets start_ac (points a decade, first and last frequency)
 * takes the operating point of that AC sweep, kept by keepopinfo, so that
@@ -26,17 +29,20 @@ optran 1 1 1 100n 10u 0
 * stepping from the start on D1 and D2, which costs seconds on an
 * extracted A0.
 let start_false = 1
-foreach step 1 2 3 4
+foreach step 1 2 3 4 5
   if $step = 1
     option gmin=1e-15 reltol=1e-4 gminsteps=1 srcsteps=1
   end
   if $step = 2
-    option gmin=1e-14
+    option sparse
   end
   if $step = 3
-    option gmin=1e-13
+    option gmin=1e-14
   end
   if $step = 4
+    option gmin=1e-13
+  end
+  if $step = 5
     option gmin=1e-15 gminsteps=0
   end
   set start_before = $curplot
