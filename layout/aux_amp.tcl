@@ -36,25 +36,6 @@ proc track {x1 x2 y {width 320}} {
     rect m2 [expr {min($x1, $x2)}] [expr {$y - $width / 2}] [expr {max($x1, $x2)}] [expr {$y + $width / 2}]
 }
 
-# Via1 on every stripe of a parity at y
-proc tap_stripes {device parity y} {
-    foreach x [stripes $device $parity] {
-        stripe_via $x $y vertical
-    }
-}
-
-# Via1 on every finger of a gate row
-proc tap_gates {device row} {
-    foreach x [dict get $device fingers] {
-        stripe_via $x [dict get $device $row] horizontal
-    }
-}
-
-# Offset of the two tracks over a transistor's diffusion
-proc track_offset {device} {
-    expr {[dict get $device w] / 20 * 5}
-}
-
 proc first_stripe {device} {
     expr {[lindex [dict get $device stripes] 0] - 160}
 }
@@ -605,9 +586,7 @@ proc build {} {
     label_port VSS m1 $x [expr {[dict get $pair top] - 145}] 6
     label_net B m3 $column(B) $b_y
 
-    file mkdir [file dirname $gds]
-    gds write $part
-    file rename -force $part $gds
+    write_gds $part $gds
     select top cell
     lassign [lmap value [box values] {internal_nm $value}] x1 y1 x2 y2
     select clear

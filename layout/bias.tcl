@@ -774,15 +774,8 @@ proc build {} {
         label_net $net m3 $x $y
     }
 
-    file mkdir [file dirname $gds]
-    gds write $part
-    file rename -force $part $gds
+    write_gds $part $gds
     puts "wrote $gds, [expr {$width / 1000.0}] x [expr {$height / 1000.0}] um"
 }
 
-if {[catch build message]} {
-    puts stderr "$cell: $message"
-    file delete -force $part
-    exit 1
-}
-quit -noprompt
+generate $cell $part

@@ -312,6 +312,25 @@ proc layout::stripes {device parity} {
     return $result
 }
 
+# Via1 on every stripe of a parity at y
+proc layout::tap_stripes {device parity y} {
+    foreach x [stripes $device $parity] {
+        stripe_via $x $y vertical
+    }
+}
+
+# Via1 on every finger of a gate row
+proc layout::tap_gates {device row} {
+    foreach x [dict get $device fingers] {
+        stripe_via $x [dict get $device $row] horizontal
+    }
+}
+
+# Offset of the two tracks over a transistor's diffusion
+proc layout::track_offset {device} {
+    expr {[dict get $device w] / 20 * 5}
+}
+
 # MIM capacitor with its capm centred at x y. The bottom plate is metal3
 # over the whole outline, 0.2 um past the capm and further on the right
 # under the plate's own contact, and the top plate is the metal4 over the
@@ -427,4 +446,26 @@ proc layout::place_array {prefix device w l fingers rows gap row_pitch x y} {
         lappend units [dict merge $placed [dict create kind $kind row $row column $column]]
     }
     return $units
+}
+
+#------------------------------------------------------------------------------
+# Cell output
+#------------------------------------------------------------------------------
+
+# Writes the GDS through a partial file, renamed only once it is complete
+proc layout::write_gds {part gds} {
+    file mkdir [file dirname $gds]
+    gds write $part
+    file rename -force $part $gds
+}
+
+# Runs the generator's build. On an error the partial file goes, and Magic
+# exits non-zero, so that make stops.
+proc layout::generate {cell part} {
+    if {[catch {uplevel #0 build} message]} {
+        puts stderr "$cell: $message"
+        file delete -force $part
+        exit 1
+    }
+    quit -noprompt
 }

@@ -71,25 +71,7 @@ proc land {x y} {
     centred m3 $x $y 500 500
 }
 
-# Via1 on every stripe of a parity at y
-proc tap_stripes {device parity y} {
-    foreach x [stripes $device $parity] {
-        stripe_via $x $y vertical
-    }
-}
-
-# Via1 on every finger of a gate row
-proc tap_gates {device row} {
-    foreach x [dict get $device fingers] {
-        stripe_via $x [dict get $device $row] horizontal
-    }
-}
-
-# Offset of the two tracks over a transistor's diffusion, and their width
-proc track_offset {device} {
-    expr {[dict get $device w] / 20 * 5}
-}
-
+# Width of the two tracks over a transistor's diffusion
 proc track_width {device} {
     expr {[dict get $device w] >= 4000 ? 500 : 320}
 }
@@ -1063,15 +1045,8 @@ proc build {} {
     label_net D1 m3 [dict get $pair d1] [expr {[dict get $pair low] + [dict get $pair drain]}]
     label_net D2 m3 [dict get $pair d2] [expr {[dict get $pair low] - [dict get $pair drain]}]
 
-    file mkdir [file dirname $gds]
-    gds write $part
-    file rename -force $part $gds
+    write_gds $part $gds
     puts "wrote $gds"
 }
 
-if {[catch build message]} {
-    puts stderr "$cell: $message"
-    file delete -force $part
-    exit 1
-}
-quit -noprompt
+generate $cell $part
