@@ -6,7 +6,7 @@ SHELL   := bash
 TARGETS := sizer/targets/channel.txt
 LIMITS  := signoff/channel.limits.toml
 CONFIG  := signoff/channel.toml
-CELLS   := pseudo_resistor tia_amp aux_amp_oa1 aux_amp_oa2 bias
+CELLS   := pseudo_resistor tia_amp aux_amp_oa1 aux_amp_oa2 bias comp_bank
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all tables flicker-check supply-events sizes layout digital verilog signoff unit test clean FORCE
