@@ -35,10 +35,12 @@ set reach {
 }
 
 # The kit's bottom-plate contact of every unit stands 0.36 um to 0.84 um
-# right of its capm, in the column gap, so the lanes run between rows.
+# right of its capm, in the column gap, so the lanes run between rows. A
+# capm must stand 1.34 um from the next row's metal3 across a lane's slot,
+# which sets the lane of one wire.
 set end_spacing  400
 set column_gap   1000
-set lane_single  1300
+set lane_single  1600
 set lane_double  2100
 set wire_width   400
 set wire_inset   650
@@ -552,12 +554,20 @@ proc build {} {
         }
     }
 
-    # bottom plates on one metal3 sheet
+    # Bottom plates on a comb of metal3, a strip a row joined at the right.
+    # The lanes run over the slots, which keeps their wires off CMP, since
+    # a wire's coupling to CMP would add to its own group alone.
     set sheet_left [expr {$array_left - $sheet_margin}]
-    set sheet_right [expr {[lindex $column_x end] + $side / 2 + 860 + $sheet_margin}]
+    set spine_left [expr {[lindex $column_x end] + $side / 2 + 560}]
+    set sheet_right [expr {$spine_left + 300 + $sheet_margin}]
     set sheet_bottom [expr {$array_bottom - $sheet_margin}]
     set sheet_top [expr {$array_bottom + $height + $sheet_margin}]
-    rect m3 $sheet_left $sheet_bottom $sheet_right $sheet_top
+    foreach y $row_y {
+        set low [expr {$y == [lindex $row_y end] ? $sheet_bottom : $y - $side / 2 - 200}]
+        set high [expr {$y == [lindex $row_y 0] ? $sheet_top : $y + $side / 2 + 200}]
+        rect m3 $sheet_left $low $sheet_right $high
+    }
+    rect m3 $spine_left $sheet_bottom $sheet_right $sheet_top
 
     #--------------------------------------------------------------------------
     # Lanes, crossbar and feeds

@@ -166,4 +166,30 @@ test layout-4.6 {no timing capacitor draws the cell without MIM} -body {
     list $status [llength $files]
 } -result {0 1}
 
+#------------------------------------------------------------------------------
+# comp_bank
+#------------------------------------------------------------------------------
+
+test layout-5.1 {the committed sizes draw the bank} -body {
+    lassign [generate bank $good comp_bank] status output files
+    list $status [lmap path $files {file tail $path}]
+} -result {0 comp_bank.gds}
+
+test layout-5.2 {three transmission-gate fingers fail and leave no GDS} -body {
+    lassign [generate tg_odd [set_size $good bank.nf_tg3 3] comp_bank] status output files
+    list $status [string match "*bank.nf_tg3 = 3 is neither 1 nor an even count*" $output] $files
+} -result {1 1 {}}
+
+test layout-5.3 {a unit side just past 10 um fails, a missing one is named} -body {
+    lassign [generate side_wide [set_size $good bank.side 10.01] comp_bank] status output files
+    lassign [generate side_missing [regsub -line {^bank\.side .*$} $good ""] comp_bank] status_2 output_2 files_2
+    list $status [string match "*bank.side = 10.01 um is outside 2.0 to 10.0 um*" $output] $files \
+         $status_2 [string match "*lacks bank.side*" $output_2] $files_2
+} -result {1 1 {} 1 1 {}}
+
+test layout-5.4 {a VSS switch of two fingers fails} -body {
+    lassign [generate vss_two [set_size $good bank.nf_vss2 2] comp_bank] status output files
+    list $status [string match "*bank.nf_vss2 = 2*one finger*" $output] $files
+} -result {1 1 {}}
+
 cleanupTests
