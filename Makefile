@@ -9,7 +9,7 @@ CONFIG  := signoff/channel.toml
 CELLS   := pseudo_resistor tia_amp aux_amp_oa1 aux_amp_oa2 bias comp_bank
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tables flicker-check supply-events sizes layout digital verilog signoff unit test clean FORCE
+.PHONY: all tables flicker-check supply-events sizes bank-fit layout digital verilog signoff unit test clean FORCE
 
 all: tables sizes layout digital signoff
 
@@ -72,6 +72,14 @@ build/events/%.txt: bench/supply_events.sp bench/supply_events.tcl bench/channel
 sizes:
 	mkdir -p build/sizer
 	tclsh sizer/size.tcl $(TARGETS) $(LIMITS) netlist build/sizer
+
+# Figures of the extracted bank that the sizer fits its unit on, outside CI.
+# A new unit side redraws the bank, so sizes, layout and fit are repeated
+# until the side stays.
+bank-fit: build/gds/comp_bank.gds
+	signoff extract $(CONFIG) comp_bank
+	mkdir -p build/bank_fit
+	tclsh sizer/bank_fit.tcl build/extracted/comp_bank.spice $(LIMITS) sizer/bank_fit.txt build/bank_fit
 
 #------------------------------------------------------------------------------
 # Layout

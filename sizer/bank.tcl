@@ -137,12 +137,21 @@ proc bank::residual_rows {mim side c_es} {
 # The square unit whose worst residual over the cap corners and electrode
 # values is least, and at most limit. The smaller side wins a tie.
 proc bank::choose_side {mim c_es limit} {
+    best_side [list bank::model_worst $mim $c_es] $limit
+}
+
+proc bank::model_worst {mim c_es side} {
+    lindex [residual_rows $mim $side $c_es] 1
+}
+
+# Scans the sides for the least worst residual that worst_of gives
+proc bank::best_side {worst_of limit} {
     variable side_min
     variable side_max
     set best ""
     for {set step $side_min} {$step <= $side_max} {incr step} {
         set side [expr {$step / 100.0}]
-        set worst [lindex [residual_rows $mim $side $c_es] 1]
+        set worst [{*}$worst_of $side]
         if {$best eq "" || $worst < [lindex $best 1]} {
             set best [list $side $worst]
         }
@@ -151,6 +160,142 @@ proc bank::choose_side {mim c_es limit} {
         error "no bank unit keeps the residual within $limit F, the best leaves [lindex $best 1] F"
     }
     return $best
+}
+
+#------------------------------------------------------------------------------
+# Fit on the extracted bank
+#------------------------------------------------------------------------------
+
+# Reads the figures of the extracted bank that make bank-fit writes: the
+# side its units were drawn at, and for each corner its cap corner, the
+# coupling from CMP to VG at code 0, each group's capacitance per unit and
+# code 15, in fF. Returns side (um) and rows of {corner cap coupling units
+# full} in F.
+proc bank::read_fit {path} {
+    variable corners
+    if {![file isfile $path]} {
+        error "bank fit file $path does not exist, make bank-fit writes it from the extracted bank"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set side ""
+    set rows {}
+    set names {}
+    set count 0
+    foreach line $lines {
+        incr count
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[catch {llength $line} fields]} {
+            error "$path:$count: can't read '$line'"
+        }
+        if {$fields == 2 && [lindex $line 0] eq "side_um"} {
+            if {$side ne ""} {
+                error "$path:$count: side_um is given twice"
+            }
+            set side [lindex $line 1]
+            if {![regexp $number $side] || $side <= 0} {
+                error "$path:$count: side_um '$side' is not a positive number"
+            }
+            continue
+        }
+        if {$fields != 8} {
+            error "$path:$count: expected 'corner cap coupling unit0 unit1 unit2 unit3 full', got '$line'"
+        }
+        lassign $line name cap coupling u0 u1 u2 u3 full
+        if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+            error "$path:$count: '$name' is not a corner name"
+        }
+        if {$name in $names} {
+            error "$path:$count: corner $name is given twice"
+        }
+        if {$cap ni $corners} {
+            error "$path:$count: cap corner '$cap' is not one of [join $corners {, }]"
+        }
+        foreach value [list $coupling $u0 $u1 $u2 $u3 $full] {
+            if {![regexp $number $value]} {
+                error "$path:$count: '$value' is not a number"
+            }
+        }
+        foreach value [list $u0 $u1 $u2 $u3 $full] {
+            if {$value <= 0} {
+                error "$path:$count: a unit or code 15 of $value fF is not a capacitance"
+            }
+        }
+        set sum [expr {$coupling + $u0 + 2 * $u1 + 4 * $u2 + 8 * $u3}]
+        if {abs($full - $sum) > 0.01 * $full} {
+            error "$path:$count: code 15 is $full fF, but the coupling and groups add to [format %.4f $sum] fF"
+        }
+        lappend names $name
+        lappend rows [list $name $cap [expr {$coupling * 1e-15}] \
+            [lmap unit [list $u0 $u1 $u2 $u3] {expr {$unit * 1e-15}}] [expr {$full * 1e-15}]]
+    }
+    if {$side eq ""} {
+        error "$path gives no side_um"
+    }
+    foreach cap $corners {
+        if {$cap ni [lmap row $rows {lindex $row 1}]} {
+            error "$path has no row at the $cap cap corner"
+        }
+    }
+    dict create side [expr {double($side)}] rows $rows
+}
+
+# Groups of a fit row at a unit side: the model's unit at that side with
+# each group's extracted part over the model at the drawn side
+proc bank::fit_groups {mim fit row side} {
+    lassign $row - cap - units
+    set drawn [unit $mim $cap [dict get $fit side]]
+    set here [unit $mim $cap $side]
+    lmap extracted $units bit {0 1 2 3} {
+        expr {(1 << $bit) * ($extracted - $drawn + $here)}
+    }
+}
+
+# in-phase residual of each code with the coupling counted
+proc bank::fit_table {groups coupling c_e} {
+    variable codes
+    set table [dict create]
+    for {set code 0} {$code < $codes} {incr code} {
+        set bank $coupling
+        foreach group $groups bit {0 1 2 3} {
+            if {($code >> $bit) & 1} {
+                set bank [expr {$bank + $group}]
+            }
+        }
+        dict set table $code [list [list [expr {$c_e - $bank}] 0.0]]
+    }
+    return $table
+}
+
+# Rows {corner cap c_e code residual} of every fit row for one unit side,
+# and the worst residual
+proc bank::fit_rows {mim fit side c_es} {
+    set rows {}
+    set worst 0.0
+    foreach row [dict get $fit rows] {
+        lassign $row corner cap coupling
+        set groups [fit_groups $mim $fit $row $side]
+        foreach c_e $c_es {
+            lassign [search [fit_table $groups $coupling $c_e]] code residual
+            lappend rows [list $corner $cap $c_e $code $residual]
+            set worst [expr {max($worst, $residual)}]
+        }
+    }
+    list $rows $worst
+}
+
+proc bank::fit_worst {mim fit c_es side} {
+    lindex [fit_rows $mim $fit $side $c_es] 1
+}
+
+proc bank::choose_fit {mim fit c_es limit} {
+    best_side [list bank::fit_worst $mim $fit $c_es] $limit
 }
 
 #------------------------------------------------------------------------------
@@ -365,7 +510,7 @@ proc bank::vg_load {corners sizes folder} {
 # Sizing
 #------------------------------------------------------------------------------
 
-proc bank::size {targets corners folder} {
+proc bank::size {targets corners fit folder} {
     variable length
     variable inv_n
     variable inv_p
@@ -374,15 +519,20 @@ proc bank::size {targets corners folder} {
     set limit [targets::positive $targets bank.residual]
     set mim [mim_corners]
 
-    # published unit and own choice
+    # published unit, the model's own choice, and the unit fitted on the
+    # extracted bank, which is drawn
     set paper_side [kit::mim_side [targets::positive $targets bank.lsb_paper]]
     lassign [residual_rows $mim $paper_side $c_es] paper_rows paper_worst
-    lassign [choose_side $mim $c_es $limit] side worst
-    set rows [lindex [residual_rows $mim $side $c_es] 0]
+    lassign [choose_side $mim $c_es $limit] model_side model_worst
+    lassign [choose_fit $mim $fit $c_es $limit] side worst
+    set rows [lindex [fit_rows $mim $fit $side $c_es] 0]
+    set drawn_rows [lindex [fit_rows $mim $fit [dict get $fit side] $c_es] 0]
 
-    # switches
-    set high [unit $mim high $side]
-    set c_groups [lmap units {1 2 4 8} {expr {$units * $high}}]
+    # switches, for each group's largest capacitance of the fit
+    set c_groups {0.0 0.0 0.0 0.0}
+    foreach row [dict get $fit rows] {
+        set c_groups [lmap largest $c_groups group [fit_groups $mim $fit $row $side] {expr {max($largest, $group)}}]
+    }
     set switches [size_switches $corners $c_groups [targets::positive $targets bank.wrc_max] \
         [targets::positive $targets bank.f_max] $folder]
 
@@ -401,7 +551,8 @@ proc bank::size {targets corners folder} {
     }
 
     dict create sizes $sizes corners $corners c_es $c_es mim $mim paper_side $paper_side paper_rows $paper_rows \
-        paper_worst $paper_worst side $side worst $worst rows $rows c_groups $c_groups \
+        paper_worst $paper_worst model_side $model_side model_worst $model_worst fit $fit \
+        side $side worst $worst rows $rows drawn_rows $drawn_rows c_groups $c_groups \
         switches $switches vg [vg_load $corners $sizes [file join $folder vg]]
 }
 
@@ -461,20 +612,54 @@ proc bank::report {bank} {
     variable reference
     variable pi
     set mim [dict get $bank mim]
-    set lines [list "# compensation bank, in-phase residual at the best code" \
+    set fit [dict get $bank fit]
+    set lines [list "# compensation bank, in-phase residual at the best code on the kit's model" \
         [format "# %-9s %-8s %-7s %-9s %-8s %-5s %s" unit side_um corner unit_ff c_e_ff code residual_ff]]
     foreach {label side rows} [list published [dict get $bank paper_side] [dict get $bank paper_rows] \
-        chosen [dict get $bank side] [dict get $bank rows]] {
+        model [dict get $bank model_side] [lindex [residual_rows $mim [dict get $bank model_side] [dict get $bank c_es]] 0]] {
         foreach row $rows {
             lassign $row corner c_e code residual
             lappend lines [format "  %-9s %-8.3f %-7s %-9.2f %-8.0f %-5d %.2f" $label $side $corner \
                 [expr {[unit $mim $corner $side] * 1e15}] [expr {$c_e * 1e15}] $code [expr {$residual * 1e15}]]
         }
     }
+
+    # figures of the extracted bank
+    lappend lines "" "# extracted bank, units drawn at [format %.2f [dict get $fit side]] um: capacitance from CMP into VG" \
+        "# at 100 kHz, the coupling at code 0 and each group's part per unit" \
+        [format "# %-6s %-5s %-12s %-9s %-9s %-9s %-9s %s" corner cap coupling_ff unit0_ff unit1_ff unit2_ff unit3_ff model_ff]
+    foreach row [dict get $fit rows] {
+        lassign $row corner cap coupling units
+        lappend lines [format "  %-6s %-5s %-12.4f %-9.3f %-9.3f %-9.3f %-9.3f %.3f" $corner $cap [expr {$coupling * 1e15}] \
+            {*}[lmap value $units {expr {$value * 1e15}}] [expr {[unit $mim $cap [dict get $fit side]] * 1e15}]]
+    }
+
+    # residual on the extracted figures, at the drawn side where the fit
+    # moves it
+    lappend lines "" "# in-phase residual at the best code on the extracted bank, coupling counted;" \
+        "# unit_ff is the mean of the fifteen units" \
+        [format "# %-7s %-8s %-7s %-5s %-9s %-8s %-5s %s" unit side_um corner cap unit_ff c_e_ff code residual_ff]
+    set tables [list fitted [dict get $bank side] [dict get $bank rows]]
+    if {abs([dict get $fit side] - [dict get $bank side]) > 1e-6} {
+        set tables [list drawn [dict get $fit side] [dict get $bank drawn_rows] {*}$tables]
+    }
+    foreach {label side rows} $tables {
+        foreach row $rows {
+            lassign $row corner cap c_e code residual
+            foreach fit_row [dict get $fit rows] {
+                if {[lindex $fit_row 0] eq $corner} {
+                    set mean [expr {[tcl::mathop::+ {*}[fit_groups $mim $fit $fit_row $side]] / 15.0}]
+                }
+            }
+            lappend lines [format "  %-7s %-8.3f %-7s %-5s %-9.2f %-8.0f %-5d %.2f" $label $side $corner $cap \
+                [expr {$mean * 1e15}] [expr {$c_e * 1e15}] $code [expr {$residual * 1e15}]]
+        }
+    }
     set side [dict get $bank side]
-    lappend lines "" [format "bank unit  %.2f um square  %.2f fF nominal  worst residual %.2f fF (20 fF unit %.2f fF)" \
-        $side [expr {[unit $mim nom $side] * 1e15}] [expr {[dict get $bank worst] * 1e15}] \
-        [expr {[dict get $bank paper_worst] * 1e15}]]
+    lappend lines "" [format "bank unit  %.2f um square  %.2f fF nominal on the model  worst residual %.2f fF on the extracted bank" \
+        $side [expr {[unit $mim nom $side] * 1e15}] [expr {[dict get $bank worst] * 1e15}]] \
+        [format "           model alone %.2f um, %.2f fF; 20 fF unit %.2f fF" [dict get $bank model_side] \
+        [expr {[dict get $bank model_worst] * 1e15}] [expr {[dict get $bank paper_worst] * 1e15}]]
 
     # switches
     set switches [dict get $bank switches]
@@ -484,9 +669,10 @@ proc bank::report {bank} {
         lappend lines [format "  %-8s %-12.1f %.1f" $name [dict get $values ref_tg] [dict get $values ref_vss]]
     }
     set f_mhz [expr {[dict get $switches omega] / (2e6 * $pi)}]
-    lappend lines "" "# switches per group, R at the weakest corner (tg [dict get $switches weakest tg], vss [dict get $switches weakest vss]), C_group at the high cap corner, omega at [format %g $f_mhz] MHz" \
+    lappend lines "" "# switches per group, R at the weakest corner (tg [dict get $switches weakest tg], vss [dict get $switches weakest vss]), C_group the largest" \
+        "# on the extracted bank, omega at [format %g $f_mhz] MHz" \
         [format "# %-4s %-6s %-9s %-8s %-4s %-10s %-8s %-8s %-4s %-10s %s" \
-            bit units c_high_ff w_tg_um nf r_tg_ohm wrc_tg w_vss_um nf r_vss_ohm wrc_vss]
+            bit units c_group_ff w_tg_um nf r_tg_ohm wrc_tg w_vss_um nf r_vss_ohm wrc_vss]
     foreach c_group [dict get $bank c_groups] bit {0 1 2 3} {
         lassign [dict get $switches switches tg$bit] w_tg nf_tg
         lassign [dict get $switches switches vss$bit] w_vss nf_vss

@@ -472,6 +472,7 @@ proc sizer::main {argv} {
 
     set targets [targets::read $target_file]
     set corners [spice::corners $limits_file]
+    set fit [bank::read_fit [file join $::sizer_root [targets::word $targets bank.fit]]]
 
     set pr [pseudo_resistor::size $targets $corners [file join $run_folder pseudo_resistor]]
     lassign [dict get $pr best] width length
@@ -486,7 +487,7 @@ proc sizer::main {argv} {
         [dict create aux.n_filter $n_filter aux.m_filter $m_filter]]
     set bias [bias::size $targets]
     lassign [kit::mim_units [targets::positive $targets servo.c_ra]] cra_side cra_m
-    set bank [bank::size $targets $corners [file join $run_folder bank]]
+    set bank [bank::size $targets $corners $fit [file join $run_folder bank]]
     set vg_tt [dict get $bank vg tt]
     set sizes [dict merge $sizes $amp $aux $bias [dict get $bank sizes] [dict create \
         bank.c_off_tt [format %.1f [expr {[dict get $vg_tt c_off] * 1e15}]] \
