@@ -406,6 +406,35 @@ With the checked start the copy gives 22.3 MHz at the cold corner against
        cz_quarter and ma_equal_mb are aimed at the corner row as well.
      - Rows phase_margin_corners and offset_corners; fault entries
        cz_quarter_corners and ma_equal_mb_corners.
+   * - L9
+     - medium
+     - A coupling from CMP to VG present at every code shifts the
+       residual, which stood at 8.63 of 10 fF on the kit's model. With the
+       3.41 µm unit, 2 fF of coupling gives 10.2 fF at the low cap corner,
+       C_E = 120 fF and code 6. The first drawing of the bank added 2.1 to
+       2.4 fF of wiring from CMP to each unit, more to the small groups
+       than to the MSB. On its extracted figures (``make bank-fit`` on
+       commit 26cb920) the fit gave 12.6 fF at 3.41 µm (fast corner,
+       300 fF, code 9), and no side met the sizer's 9 fF target (9.29 fF
+       at 3.23 µm).
+     - The sizer fits the unit side on figures of the extracted bank in
+       sizer/bank_fit.txt, which ``make bank-fit`` writes outside CI: the
+       coupling from CMP to VG at code 0 and each group's capacitance per
+       unit at every corner. Each group keeps its extracted part over the
+       kit's model, and the side with the least worst residual over C_E =
+       30, 120 and 300 fF at every corner is drawn. The bottom plates lie
+       on a slotted comb of metal3, so the lanes to the top plates run off
+       CMP, which brought the wiring to 1.6 to 1.7 fF a unit in every
+       group. The side went from 3.41 µm to 3.27 µm, 3.28 µm and 3.28 µm
+       in three rounds of sizes, layout and extraction. The extracted
+       coupling at code 0 is 0.002 fF, and the fit predicts a worst
+       in-phase residual of 8.61 fF (slow and cold, 30 fF, code 1).
+     - tests/bank.test: the 2 fF case by hand at 10.23 fF, the fit's move
+       to 3.37 µm for it, missing and garbled fit files, and the worst
+       over corners in both orders. The residual bench on the channel
+       schematic with the extracted bank gave at most 8.89 fF (cold,
+       120 fF, code 6). Row residual on the extracted channel once the
+       channel is laid out.
    * - L10
      - medium
      - A copy with the input pair at half width landed on OUT = 1.620 V at

@@ -26,7 +26,7 @@ The table lists the cells built so far.
 | aux_amp_oa1, aux_amp_oa2 | netlist/aux_amp.spice | not yet | bench/aux_open.sp, bench/aux_offset.sp |
 | bias | netlist/bias.spice | not yet | bench/bias_op.sp, bench/bias_startup.sp, bench/supply.sp |
 | servo | netlist/servo.spice | not yet | bench/loop.sp |
-| comp_bank | netlist/comp_bank.spice | not yet | bench/residual.sp, on the channel netlist |
+| comp_bank | netlist/comp_bank.spice | layout/comp_bank.tcl | bench/residual.sp, on the channel netlist |
 | channel | netlist/channel.spice | not yet | bench/tf.sp, bench/noise.sp, bench/offset.sp, bench/offset_carrier.sp, bench/op.sp, bench/startup.sp, bench/overload.sp, bench/residual.sp, bench/cosim.sp |
 
 The channel instantiates the cells and nothing else, and the binding rows of
@@ -58,6 +58,12 @@ yet is listed in signoff/pending, which CI prints at its end.
 
 `make sizes` alone reruns the sizer. Its outputs in netlist/ are committed,
 and a test checks them against a rebuild.
+
+`make bank-fit` extracts the drawn bank and writes sizer/bank_fit.txt, the
+capacitance from CMP into VG at code 0 and of each group at every corner,
+on which the sizer fits the bank's unit side. A new side redraws the bank,
+so `make sizes` and `make bank-fit` are repeated until the side stays. The
+file is committed, and the step is not part of CI.
 
 `make supply-events -j4` runs a 10 ms supply ramp and two brown-outs (VDD
 to 1.0 V for 100 µs, and to 0 V for 1 ms) at every corner and writes their
