@@ -154,10 +154,8 @@ proc transistor {name device w l nf x y} {
     }
     set fingers [lmap a [lrange $stripes 0 end-1] b [lrange $stripes 1 end] {expr {($a + $b) / 2}}]
     set gate_y [expr {$w / 2 + [kit_rule gate_to_polycont]}]
-    set device [dict create x $x y $y w $w nf $nf stripes $stripes fingers $fingers pitch $pitch \
-        top [expr {$y + $gate_y}] bottom [expr {$y - $gate_y}] outline [list $left $bottom $right $top]]
-
-    return $device
+    dict create x $x y $y w $w nf $nf stripes $stripes fingers $fingers pitch $pitch \
+        top [expr {$y + $gate_y}] bottom [expr {$y - $gate_y}] outline [list $left $bottom $right $top]
 }
 
 # Gate contacts padded, because the kit's metal1 over a lone contact is
@@ -333,8 +331,10 @@ proc build {} {
     set x_vdd 800
     set x [expr {$x_vdd + 1000}]
     set slices {}
-    set bar_offsets {-1200 -400 400 1200}
     set bars {}
+
+    # T bar of each bit wanted about the pMOS row's middle
+    set bar_offsets {-1200 -400 400 1200}
     for {set bit 0} {$bit < 4} {incr bit} {
         set nf [dict get $size bank.nf_tg$bit]
         set w $finger($bit)
