@@ -614,15 +614,8 @@ proc build {} {
 
     set width [expr {$sheet_right}]
     set top [expr {max($sheet_top, $switch_top)}]
-    file mkdir [file dirname $gds]
-    gds write $part
-    file rename -force $part $gds
+    write_gds $part $gds
     puts "wrote $gds, [expr {$width / 1000.0}] x [expr {$top / 1000.0}] um"
 }
 
-if {[catch build message]} {
-    puts stderr "$cell: $message"
-    file delete -force $part
-    exit 1
-}
-quit -noprompt
+generate $cell $part
