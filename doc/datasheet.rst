@@ -53,10 +53,12 @@ drop   76 µs        53 µs        39 µs          97 µs
 1.2 Compensation unit
 ---------------------
 
-The compensation unit is 25.35 fF (3.41 µm square), not the published
-20 fF. With the kit's MIM corners a 20 fF unit leaves 48.8 fF at C_E =
-300 fF at the low cap corner, and the chosen unit leaves at most 8.6 fF at
-the three specified C_E values and cap corners. The table of both is in
+The compensation unit is a 3.28 µm square MIM, 23.53 fF on the kit's model
+at the nominal cap corner and 25.12 fF in the extracted bank at tt, not the
+published 20 fF. With the kit's MIM corners a 20 fF unit leaves 48.8 fF at
+C_E = 300 fF at the low cap corner. The sizer fits the unit on the
+extracted bank (section 1.6), which leaves at most 8.61 fF at the three
+specified C_E values and cap corners. The tables of both are in
 netlist/report.txt, written by the sizer.
 
 
@@ -161,3 +163,69 @@ OUT to TG       23.1 fF         39.4 fF
 INP to B        27.7 fF         21.1 fF
 OUT to INP      0.29 fF         0.30 fF
 ==============  ==============  ==============
+
+
+1.5 Bias cell after extraction
+------------------------------
+
+The bias cell is laid out in 90.9 µm x 109.3 µm, 9952 µm² against the
+4000 µm² of the floorplan's budget. It stacks in five bands: the timing
+capacitor's MIM over the two MOS capacitors of the VREF_F and VREF_F1
+filters, a core row, the resistors with the replica's current return, one
+deep n-well holding the p-wells of N2 (on NR), the replica (on VC) and the
+three pseudo-resistor halves (on VREF, VREF_F and VREF_F1), and the pMOS
+well. The mirror row of VP is common-centroid (IA0 IO1 IO2 P1 P2 IO2 IO1
+IA0). The dividers are straight 0.69 µm res_xhigh_po segments, each
+57.06 µm resistor drawn as three 19.02 µm segments in series, which LVS
+merges into the netlist's one device.
+
+The rows that take the bias cell are given below on the extracted cells
+(CI run of commit bd2d318, ``signoff run signoff/channel.toml``) and on the
+schematic (``signoff sim signoff/channel.toml bias_op bias_startup
+tia_noise --schematic`` on commit 010477c).
+
+=============  =============  ==============  ==============  ===============
+Row            Worst case     Extracted       Schematic       Limit
+=============  =============  ==============  ==============  ===============
+bias_ma_ratio  slow           0.4078          0.4078          0.25 to 0.5
+bias_startup   cold           12.43 µs        12.37 µs        100 µs or less
+cells_supply   fast           2.378 mA        2.378 mA        3 mA or less
+tia_noise      slow, 3.44 pF  52.51 fA/√Hz    51.68 fA/√Hz    55 fA/√Hz or less
+=============  =============  ==============  ==============  ===============
+
+
+1.6 Compensation bank after extraction
+--------------------------------------
+
+The fifteen units of the bank are one array of 3 x 5 units in rows 3 3 3,
+2 1 2, 3 0 3, 2 1 2 and 3 3 3 (the bit of each unit), so that every group is
+symmetric about the LSB at the centre. A ring of 20 dummy units surrounds
+the core, each with both plates on CMP. The switch slices stand left of the
+array, where VG enters on metal3 at the cell's edge. The cell is 40.7 µm x
+34.5 µm, 1403 µm² against the budget of 1500 µm².
+
+``make bank-fit`` extracts the drawn bank and writes sizer/bank_fit.txt,
+from which the sizer fits the unit. Three rounds of sizing, layout and
+extraction moved the side from 3.41 µm to 3.27, 3.28 and 3.28 µm. The
+extracted figures at the fitted side are given below (netlist/report.txt).
+
+======  ====  ============  ===========  ===========
+Corner  Cap   CMP to VG at  Unit,        Unit, kit's
+              code 0        extracted    model
+======  ====  ============  ===========  ===========
+tt      nom   0.0016 fF     25.12 fF     23.53 fF
+slow    low   0.0022 fF     21.39 fF     19.80 fF
+fast    high  0.0020 fF     29.30 fF     27.71 fF
+cold    low   0.0016 fF     21.39 fF     19.80 fF
+======  ====  ============  ===========  ===========
+
+Each unit carries about 1.6 fF of wiring from CMP besides its MIM, which
+the bottom plates' comb keeps equal in every group. The residual bench
+(bench/residual.sp, run through the tests' spice::bench on commit 90775bd)
+on the channel's schematic with build/extracted/comp_bank.spice in place of
+netlist/comp_bank.spice gives at most 8.89 fF, at cold, C_E = 120 fF and
+code 6. On the schematic bank the same bench gives 9.61 fF at cold, C_E =
+30 fF and code 2 (``signoff sim signoff/channel.toml residual`` on the same
+commit), because the unit is fitted to the extracted bank. The bank adds about 39 fF of wiring from VG
+to the top plates, on top of 66.6 fF of switch junctions at code 0.
+
