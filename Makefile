@@ -6,7 +6,7 @@ SHELL   := bash
 TARGETS := sizer/targets/channel.txt
 LIMITS  := signoff/channel.limits.toml
 CONFIG  := signoff/channel.toml
-CELLS   := pseudo_resistor tia_amp aux_amp_oa1 aux_amp_oa2 bias
+CELLS   := pseudo_resistor tia_amp aux_amp_oa1 aux_amp_oa2 bias servo
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all tables flicker-check supply-events sizes layout digital verilog signoff unit test clean FORCE
@@ -82,6 +82,9 @@ layout: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.tcl layout/lib.tcl netlist/sizes.tcl
 	mkdir -p build/gds build/magic
 	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
+
+# The servo places the OA cells as built
+build/gds/servo.gds: build/gds/aux_amp_oa1.gds build/gds/aux_amp_oa2.gds
 
 # OA_1 and OA_2 come from one generator, which takes the cell's name
 build/gds/aux_amp_%.gds: layout/aux_amp.tcl layout/lib.tcl netlist/sizes.tcl

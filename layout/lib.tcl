@@ -368,6 +368,34 @@ proc layout::centroid_rows {units rows} {
     return $result
 }
 
+# Rows of units of side A about one unit of side B at the array's centre,
+# with a dummy D at both ends of every row. The units lie in the most
+# nearly square grid of odd rows, so that B and the mean of A coincide
+# wherever the columns are odd too.
+proc layout::centred_rows {units} {
+    if {![string is integer -strict $units] || $units < 1} {
+        error "side A needs a whole number of units of 1 or more, got '$units'"
+    }
+    set total [expr {$units + 1}]
+    set rows 1
+    for {set count 3} {$count * $count <= $total} {incr count 2} {
+        if {$total % $count == 0} {
+            set rows $count
+        }
+    }
+    set columns [expr {$total / $rows}]
+    set result {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set line D
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend line [expr {$row == ($rows - 1) / 2 && $column == ($columns - 1) / 2 ? "B" : "A"}]
+        }
+        lappend line D
+        lappend result $line
+    }
+    return $result
+}
+
 # Centres of every unit of the rows, about the array's centre, as kind,
 # row, column, x and y. Units are unit_width wide, dummies dummy_width, and
 # gap apart.
