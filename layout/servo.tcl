@@ -341,8 +341,6 @@ proc build {} {
     set vga_column [expr {$hole_right + 2000}]
 
     set oa2 [place_cell oa2 aux_amp_oa2 0 $oa2_bottom]
-    set oa2_height [expr {[lindex $oa2 3] - [lindex $oa2 1]}]
-    set oa2_width  [expr {[lindex $oa2 2] - [lindex $oa2 0]}]
     set oa1 [place_cell oa1 aux_amp_oa1 $oa1_left 0]
     set oa1_height [expr {[lindex $oa1 3] - [lindex $oa1 1]}]
     set oa1_bottom [expr {max([lindex $oa2 3] - $oa1_height, $r1_top + 700, $hole_bottom + $hole_height + 1500 + 700)}]
@@ -414,11 +412,17 @@ proc build {} {
     # The bottom plates join above the columns between the OA cells, the
     # top plates on a bar below the row.
     set between [metal_box m3 [expr {$c1_left(oa1) + $c1_width}] $oa2_bottom $c1_left(oa2) $oa2_top]
-    set bridge [expr {[lindex $between 3] + 300}]
+    if {$between eq ""} {
+        set bridge [expr {min($oa1_top, $oa2_top) - 600}]
+    } else {
+        set bridge [expr {[lindex $between 3] + 300}]
+    }
     set c1_bottom [expr {$bridge - $c1_height}]
     set rb_bar [expr {$c1_bottom - 700}]
     foreach instance {oa1 oa2} {
-        if {$rb_bar - 500 < $floor($instance)} {
+        set x1 [expr {$c1_left($instance) - 300}]
+        set x2 [expr {$c1_left($instance) + $c1_width + 300}]
+        if {$rb_bar - 500 < $floor($instance) || [metal_box m3,m4 $x1 [expr {$rb_bar - 500}] $x2 [expr {$bridge + 900}]] ne ""} {
             error "C1 of [expr {$c1_side / 1000.0}] um does not fit over the input pair of $instance"
         }
     }

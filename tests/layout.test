@@ -166,4 +166,95 @@ test layout-4.6 {no timing capacitor draws the cell without MIM} -body {
     list $status [llength $files]
 } -result {0 1}
 
+#------------------------------------------------------------------------------
+# servo
+#------------------------------------------------------------------------------
+
+# The servo places the OA cells as built, so both are drawn once from the
+# committed sizes and copied into each scratch copy.
+generate_aux servo_oa1 $good aux_amp_oa1
+generate_aux servo_oa2 $good aux_amp_oa2
+
+# Runs the servo generator in a scratch copy whose sizes file is the given
+# text, with the OA cells' GDS unless oa is 0
+proc generate_servo {name text {oa 1}} {
+    set root [file join $::folder $name]
+    file mkdir [file join $root layout] [file join $root netlist] [file join $root build gds]
+    file copy -force layout/servo.tcl layout/lib.tcl [file join $root layout]
+    write_file [file join $root netlist sizes.tcl] $text
+    if {$oa} {
+        foreach cell {aux_amp_oa1 aux_amp_oa2} {
+            file copy -force [file join $::folder servo_[string range $cell end-2 end] build gds $cell.gds] \
+                [file join $root build gds]
+        }
+    }
+    set status [catch {exec magic -dnull -noconsole -rcfile $::magicrc \
+        [file join $root layout servo.tcl] </dev/null 2>@1} output]
+    list $status $output [file exists [file join $root build gds servo.gds]]
+}
+
+test layout-5.1 {the committed sizes draw the servo} -body {
+    lassign [generate_servo servo $good] status output drawn
+    list $status $drawn
+} -result {0 1}
+
+test layout-5.2 {without the OA cells the servo fails and leaves no GDS} -body {
+    lassign [generate_servo no_oa $good 0] status output drawn
+    list $status [string match "*aux_amp_oa1.gds is missing*" $output] $drawn
+} -result {1 1 0}
+
+test layout-5.3 {a missing or garbled size of the servo fails and names it} -body {
+    lassign [generate_servo c1_missing [regsub -line {^servo\.c1_side.*$} $good ""]] status output drawn
+    lassign [generate_servo n_garbled [set_size $good servo.n 24x]] status_2 output_2 drawn_2
+    list $status [string match "*lacks servo.c1_side*" $output] $drawn \
+         $status_2 [string match "*value of servo.n is not a number*" $output_2] $drawn_2
+} -result {1 1 0 1 1 0}
+
+test layout-5.4 {one reducer unit more than the array holds fails} -body {
+    lassign [generate_servo n_49 [set_size $good servo.n 49]] status output drawn
+    list $status [string match "*servo.n = 49 is outside the 1 to 48 units*" $output] $drawn
+} -result {1 1 0}
+
+test layout-5.5 {M_a drawn as one unit, as the ma_equal_mb fault draws it, builds} -body {
+    lassign [generate_servo n_1 [set_size $good servo.n 1]] status output drawn
+    list $status $drawn
+} -result {0 1}
+
+test layout-5.6 {a reducer that N + 1 lays in one long row is wider than OA_1 and fails} -body {
+    lassign [generate_servo n_46 [set_size $good servo.n 46]] status output drawn
+    list $status [string match "*reducer of 46 units are wider than OA_1*" $output] $drawn
+} -result {1 1 0}
+
+test layout-5.7 {an odd count of R1 segments fails} -body {
+    lassign [generate_servo r1_odd [set_size $good bias.n_r1 3]] status output drawn
+    list $status [string match "*bias.n_r1 = 3 is not an even count*" $output] $drawn
+} -result {1 1 0}
+
+test layout-5.8 {R1 segments just past 20 um fail} -body {
+    lassign [generate_servo r1_long [set_size $good bias.l_r1 20.01]] status output drawn
+    list $status [string match "*bias.l_r1 = 20.01 um is outside 2.0 to 20.0 um*" $output] $drawn
+} -result {1 1 0}
+
+test layout-5.9 {reducer units just below 1 um wide fail} -body {
+    lassign [generate_servo unit_narrow [set_size $good bias.ma_w 0.99]] status output drawn
+    list $status [string match "*bias.ma_w = 0.99 um is outside 1.0 to 10.0 um*" $output] $drawn
+} -result {1 1 0}
+
+test layout-5.10 {an odd count of C1 units fails} -body {
+    lassign [generate_servo c1_odd [set_size $good servo.c1_m 3]] status output drawn
+    list $status [string match "*servo.c1_m = 3 cannot be split equally*" $output] $drawn
+} -result {1 1 0}
+
+test layout-5.11 {C1 units 0.01 um wider than the room over OA_2 fail, the widest that fit build} -body {
+    lassign [generate_servo c1_wide [set_size $good servo.c1_side 25.49]] status output drawn
+    lassign [generate_servo c1_widest [set_size $good servo.c1_side 25.48]] status_2 - drawn_2
+    list $status [string match "*2 C1 units of 25.49 um*wider than the 54.68 um free over oa2*" $output] $drawn \
+         $status_2 $drawn_2
+} -result {1 1 0 0 1}
+
+test layout-5.12 {a C_RA side just past 30 um fails} -body {
+    lassign [generate_servo cra_wide [set_size $good servo.cra_side 30.01]] status output drawn
+    list $status [string match "*servo.cra_side = 30.01 um is outside 2.0 to 30.0 um*" $output] $drawn
+} -result {1 1 0}
+
 cleanupTests

@@ -91,6 +91,39 @@ test layout_lib-2.7 {an unequal array's centroids differ and are seen to} -body 
 } -result 1
 
 #------------------------------------------------------------------------------
+# Array about one unit
+#------------------------------------------------------------------------------
+
+test layout_lib-4.1 {24 units lie in five rows of five about B, with dummies at both ends} -body {
+    layout::centred_rows 24
+} -result {{D A A A A A D} {D A A A A A D} {D A A B A A D} {D A A A A A D} {D A A A A A D}}
+
+test layout_lib-4.2 {B and the mean of A coincide for 24 and for 8 units} -body {
+    lmap units {24 8} {
+        set positions [layout::array_positions [layout::centred_rows $units] 2580 2580 600 2600]
+        lassign [layout::centroid $positions A] ax ay
+        lassign [layout::centroid $positions B] bx by
+        expr {abs($ax - $bx) <= $layout::grid && abs($ay - $by) <= $layout::grid}
+    }
+} -result {1 1}
+
+test layout_lib-4.3 {one unit a side lies in one row beside B, off its centroid} -body {
+    set rows [layout::centred_rows 1]
+    set positions [layout::array_positions $rows 2580 2580 600 2600]
+    list $rows [expr {abs([lindex [layout::centroid $positions A] 0] - [lindex [layout::centroid $positions B] 0]) > $layout::grid}]
+} -result {{{D B A D}} 1}
+
+test layout_lib-4.4 {a count whose sum with B is prime lies in one row} -body {
+    lmap line [layout::centred_rows 22] {list [llength $line] [lsearch $line B]}
+} -result {{25 12}}
+
+test layout_lib-4.5 {no units, a negative count or a garbled one fails} -body {
+    lmap units {0 -3 2.5 ""} {
+        list [catch {layout::centred_rows $units} message] $message
+    }
+} -result {{1 {side A needs a whole number of units of 1 or more, got '0'}} {1 {side A needs a whole number of units of 1 or more, got '-3'}} {1 {side A needs a whole number of units of 1 or more, got '2.5'}} {1 {side A needs a whole number of units of 1 or more, got ''}}}
+
+#------------------------------------------------------------------------------
 # Device terminals
 #------------------------------------------------------------------------------
 
