@@ -25,8 +25,17 @@ optran 1 1 1 100n 10u 0
 * the sweep does not solve it a second time. A mismatch sample needs gmin
 * stepping from the start on D1 and D2, which costs seconds on an
 * extracted A0.
+
+* A bench whose figures rest on small signals alone sets start_loose, and a
+* fifth step then takes node voltages to 100 uV and currents to 0.1 nA. On
+* the extracted servo, some mismatch samples find no operating point at
+* 1 uV on any path above, and converge there.
+set start_steps = ( 1 2 3 4 )
+if $?start_loose
+  set start_steps = ( 1 2 3 4 5 )
+end
 let start_false = 1
-foreach step 1 2 3 4
+foreach step $start_steps
   if $step = 1
     option gmin=1e-15 reltol=1e-4 gminsteps=1 srcsteps=1
   end
@@ -38,6 +47,9 @@ foreach step 1 2 3 4
   end
   if $step = 4
     option gmin=1e-15 gminsteps=0
+  end
+  if $step = 5
+    option gmin=1e-15 gminsteps=1 srcsteps=1 vntol=1e-4 abstol=1e-10
   end
   set start_before = $curplot
   if $?start_ac

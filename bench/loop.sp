@@ -36,6 +36,9 @@ ileak 0   vg dc {idc}
 .option keepopinfo
 
 .control
+* The margin rests on small signals only, so the start may end on a step
+* with wider tolerances.
+set start_loose
 alter v.xchannel.vp ac = 1
 set start_ac = ( 40 100 10meg )
 .include channel_op.inc
