@@ -31,7 +31,9 @@ xchannel vdd vss vg out cmp code0 code1 code2 code3 vref channel
 let settled = v(out)
 print settled
 set settled_v = "$&settled"
-tran 0.1u $&stop
+* A step of at most 0.25 us keeps settle_us within 0.1 us and
+* error_end_mv within 0.02 mV of a run at 0.05 us at the fast corner.
+tran 0.1u $&stop 0 0.25u
 let error_mv = abs(v(out) - $settled_v) * 1e3
 meas tran error_end_mv find error_mv at=$&stop
 let vref_f_mv = (v(xchannel.vref_f) - v(vref)) * 1e3
