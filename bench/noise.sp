@@ -41,7 +41,10 @@ foreach case 1 2
   destroy all
 .include channel_op.inc
   noise v(out) iin lin 2 100k 500k 1
-  setplot noise1
+
+  * ngspice numbers the noise plots on from the ladder's op plots, so the
+  * spectrum is taken as the plot before the integrated noise
+  setplot previous
   set filetype=ascii
   write noise_{$case}.raw
   let in_100k_fa = inoise_spectrum[0] * 1e15
