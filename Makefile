@@ -9,7 +9,7 @@ CONFIG  := signoff/channel.toml
 CELLS   := pseudo_resistor tia_amp aux_amp_oa1 aux_amp_oa2 bias comp_bank
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tables flicker-check supply-events sizes bank-fit layout digital verilog signoff unit test clean FORCE
+.PHONY: all tables flicker-check supply-events sizes bank-fit layout layout-check digital verilog signoff unit test clean FORCE
 
 all: tables sizes layout digital signoff
 
@@ -95,6 +95,19 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl netlist/sizes.tcl
 build/gds/aux_amp_%.gds: layout/aux_amp.tcl layout/lib.tcl netlist/sizes.tcl
 	mkdir -p build/gds build/magic/aux_amp_$*
 	cd build/magic/aux_amp_$* && CELL=aux_amp_$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/aux_amp.tcl </dev/null
+
+#------------------------------------------------------------------------------
+# Layout check
+#------------------------------------------------------------------------------
+
+# Guard ring and VG shield of one cell, make layout-check CELL=tia_amp
+# PARTS=ring for the ring alone
+CELL  ?= channel
+PARTS ?= ring shield
+
+layout-check: build/gds/$(CELL).gds layout/check.tcl
+	mkdir -p build/magic/check
+	cd build/magic/check && GDS=../../gds/$(CELL).gds CELL=$(CELL) PARTS="$(PARTS)" magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/check.tcl </dev/null
 
 #------------------------------------------------------------------------------
 # Digital control

@@ -65,6 +65,19 @@ on which the sizer fits the bank's unit side. A new side redraws the bank,
 so `make sizes` and `make bank-fit` are repeated until the side stays. The
 file is committed, and the step is not part of CI.
 
+`make layout-check` runs the project's own check of the guard ring and the
+VG shield, layout/check.tcl, on the drawn channel. Magic reads the GDS,
+flattens a copy and follows each net from its label in the top cell. The
+check prints a line for each part and a last line of PASS or FAIL, and it
+fails when it cannot run. `make layout-check CELL=tia_amp PARTS=ring`
+checks the ring of tia_amp alone, which the guard_ring_removed fault runs
+until the channel is drawn. The parts are judged by the rules below.
+
+| part | rule |
+|---|---|
+| ring | The transistors with their gates on VG, and those on VREF_F within 5 µm of them, are the input pair. A closed ring of contacted p+ tap on VSS must surround the pair, with its inner edge less than 5 µm from the gates. No opening is allowed, because the pair's wiring crosses the ring on metal2 and metal3. |
+| shield | VG's metal2 in the top cell must have VSS metal1 below and VSS metal3 above, reaching 0.5 µm past its edges. A plane may open up to 0.5 µm around a VG via1 (metal1) or via2 (metal3) for its landing. In the top cell VG runs on no other metal outside such a landing. VG's wiring inside the placed cells is left to those cells. |
+
 `make supply-events -j4` runs a 10 ms supply ramp and two brown-outs (VDD
 to 1.0 V for 100 µs, and to 0 V for 1 ms) at every corner and writes their
 settling to build/events/table.txt. It is not part of CI.
