@@ -161,3 +161,55 @@ OUT to TG       23.1 fF         39.4 fF
 INP to B        27.7 fF         21.1 fF
 OUT to INP      0.29 fF         0.30 fF
 ==============  ==============  ==============
+
+1.5 Servo after extraction
+--------------------------
+
+The servo is drawn by its own generator from the sizes file and places the
+OA_1 and OA_2 cells as the OA generator builds them. M_a and M_b are one
+array of 25 units in five rows of five, with M_b at the centre and a dummy
+at both ends of every row, in an isolated p-well tied to RS inside one deep
+n-well on VDD. R1 is four straight res_xhigh_po segments beside the array.
+C_RA lies over R1 and the array, and two of the four C1 units lie over each
+OA's input pair, whose wiring stays on metal1 and metal2. OUT, RA and the
+joints of R1 stay at the cell's left edge, away from VREF_F and VREF_F1.
+
+The cell takes the area below (``signoff run signoff/channel.toml --only
+drc,lvs,pex``). Section 5.2 of the plan gives the servo 12000 µm², and the
+two OA cells alone take 14351 µm² of the cell.
+
+===========  ======================  ==========
+Cell         Outline                 Area
+===========  ======================  ==========
+servo        153.1 µm x 112.1 µm     17164 µm²
+===========  ======================  ==========
+
+The phase-margin rows are given below on the extracted cells and on the
+schematic (``signoff sim -j 3 signoff/channel.toml loop``, with and without
+``--schematic``). The mismatch row takes 30 samples at tt for each leakage.
+
+====================  =====================  ==========  ==========  ===========
+Row                   Worst case             Extracted   Schematic   Limit
+====================  =====================  ==========  ==========  ===========
+phase_margin          tt, +3.5 nA            58.25°      55.92°      45° or more
+phase_margin_corners  cold, +3.5 nA          57.27°      56.09°      45° or more
+====================  =====================  ==========  ==========  ===========
+
+Three samples at -3.5 nA find their operating point on the extracted cells
+only at the loop bench's fifth start step, where node voltages converge to
+100 µV. The couplings of the servo's own wiring to the filtered references
+are given below (``signoff extract signoff/channel.toml servo``). No
+capacitance from OUT to VREF_F or VREF_F1 is extracted. The coupling from
+RA to VREF_F1 lies inside OA_1 (9.835 fF in the OA cell alone), and VINT
+couples to both references through C1's bottom plate over the input pairs.
+
+================  ==========
+Nets              Servo
+================  ==========
+all wiring        2247 fF
+OUT to VREF_F     none
+OUT to VREF_F1    none
+RA to VREF_F1     9.84 fF
+VINT to VREF_F    14.3 fF
+VINT to VREF_F1   17.4 fF
+================  ==========

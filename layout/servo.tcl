@@ -98,17 +98,15 @@ proc mim_row {prefix side count left bottom} {
     set pitch [expr {$side + 1860}]
     set cy [expr {$bottom + 200 + $side / 2}]
     set centres {}
-    set strips {}
     for {set k 0} {$k < $count} {incr k} {
         set unit [mim $prefix$k $side $side [expr {$left + 200 + $side / 2 + $k * $pitch}] $cy $coverage]
         lassign [dict get $unit top_plate] x1 y1 x2 y2
         lappend centres [expr {($x1 + $x2) / 2}]
-        lappend strips [list $y1 $y2]
     }
     set right [expr {$left + $count * $pitch}]
     set top [expr {$bottom + $side + 400}]
     rect m3 $left $bottom $right $top
-    dict create centres $centres strip [lindex $strips 0] plate [list $left $bottom $right $top]
+    dict create centres $centres strip [list $y1 $y2] plate [list $left $bottom $right $top]
 }
 
 # Top plates joined by a metal4 bar at y, above or below the row
@@ -130,7 +128,7 @@ proc join_top_plates {row y} {
 # Size of the reducer's deep n-well pocket: the hole's width and height
 proc reducer_hole {count w l} {
     set rows [centred_rows $count]
-    set positions [expr {[llength [lindex $rows 0]]}]
+    set positions [llength [lindex $rows 0]]
     set width [expr {$positions * ($l + 580) + ($positions - 1) * 600 + 2 * 1490}]
     set height [expr {([llength $rows] - 1) * ($w + 1600) + $w + 880 + 2 * 1490}]
     list $width $height
@@ -231,7 +229,7 @@ proc reducer {count w l left bottom ra_x vga_x} {
 
     dict create left $left right $right bottom $bottom top $top rb_y $rb_y \
         gate_rows $gate_rows drain_rows $drain_rows ring_top [expr {$top - 545}] \
-        vdd_y [expr {$bottom - 750}] outer_top [expr {$top + 1500}]
+        vdd_y [expr {$bottom - 750}]
 }
 
 #------------------------------------------------------------------------------
