@@ -184,7 +184,7 @@ The rows that take the bias cell are given below on the extracted cells
 schematic (``signoff sim signoff/channel.toml bias_op bias_startup
 tia_noise --schematic`` on commit 010477c).
 
-=============  =============  ==============  ==============  ===============
+=============  =============  ==============  ==============  ========
 Row            Worst case     Extracted       Schematic       Limit
 =============  =============  ==============  ==============  ===============
 bias_ma_ratio  slow           0.4078          0.4078          0.25 to 0.5
@@ -229,3 +229,63 @@ code 6. On the schematic bank the same bench gives 9.61 fF at cold, C_E =
 commit), because the unit is fitted to the extracted bank. The bank adds about 39 fF of wiring from VG
 to the top plates, on top of 66.6 fF of switch junctions at code 0.
 
+=======
+1.7 Servo after extraction
+--------------------------
+
+The servo is drawn by its own generator from the sizes file and places the
+OA_1 and OA_2 cells as the OA generator builds them. M_a and M_b are one
+array of 25 units in five rows of five, with M_b at the centre and a dummy
+at both ends of every row, in an isolated p-well tied to RS inside one deep
+n-well on VDD. R1 is four straight res_xhigh_po segments beside the array.
+C_RA lies over R1 and the array, and two of the four C1 units lie over each
+OA's input pair, whose wiring stays on metal1 and metal2. OUT, RA and the
+joints of R1 stay at the cell's left edge, away from VREF_F and VREF_F1.
+
+The cell takes the area below (``signoff run signoff/channel.toml --only
+drc,lvs,pex`` on commit 539786d, where the servo's layout was given to
+sign-off). Section 5.2 of the plan gives the servo 12000 µm², and the
+two OA cells alone take 14351 µm² of the cell.
+
+===========  ======================  ==========
+Cell         Outline                 Area
+===========  ======================  ==========
+servo        153.1 µm x 112.1 µm     17164 µm²
+===========  ======================  ==========
+
+The phase-margin rows are given below on the extracted cells and on the
+schematic (``signoff sim -j 3 signoff/channel.toml loop``, with and without
+``--schematic``, on commit 539786d). The mismatch row takes 30 samples at tt for each leakage.
+
+====================  =====================  ==========  ==========  ===========
+Row                   Worst case             Extracted   Schematic   Limit
+====================  =====================  ==========  ==========  ===========
+phase_margin          tt, +3.5 nA            58.25°      55.92°      45° or more
+phase_margin_corners  cold, +3.5 nA          57.27°      56.09°      45° or more
+====================  =====================  ==========  ==========  ===========
+
+Three samples at -3.5 nA find their operating point on the extracted cells
+only at the loop bench's last start step, where node voltages converge to
+100 µV. The couplings of the servo's own wiring to the filtered references
+are given below (``signoff extract signoff/channel.toml servo``). No
+capacitance from OUT to VREF_F or VREF_F1 is extracted. The coupling from
+RA to VREF_F1 lies inside OA_1 (9.835 fF in the OA cell alone), and VINT
+couples to both references through C1's bottom plate over the input pairs.
+
+================  ==========
+Nets              Servo
+================  ==========
+all wiring        2247 fF
+OUT to VREF_F     none
+OUT to VREF_F1    none
+RA to VREF_F1     9.84 fF
+VINT to VREF_F    14.3 fF
+VINT to VREF_F1   17.4 fF
+================  ==========
+
+On the extracted cells a mismatch sample of the loop bench costs 49 to 60
+core-seconds against 0.86 on the schematic, because its operating point
+falls back to gmin and source stepping. The phase-margin rows and their
+two sampled faults would then take well over the 120 core-minutes of CI,
+so sign-off runs the servo's schematic, with the OA cells extracted, until
+the start on the extracted servo is mended.
