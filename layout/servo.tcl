@@ -590,15 +590,8 @@ proc build {} {
         label_net RN[incr k] m1 {*}$joint
     }
 
-    file mkdir [file dirname $gds]
-    gds write $part
-    file rename -force $part $gds
+    write_gds $part $gds
     puts "wrote $gds, [expr {$right_edge / 1000.0}] x [expr {$top_edge / 1000.0}] um"
 }
 
-if {[catch build message]} {
-    puts stderr "$cell: $message"
-    file delete -force $part
-    exit 1
-}
-quit -noprompt
+generate $cell $part
