@@ -25,7 +25,7 @@ The table lists the cells built so far.
 | tia_amp | netlist/tia_amp.spice | layout/tia_amp.tcl | bench/tia_open.sp, bench/tia_cin.sp, bench/tia_swing.sp, bench/tia_noise.sp |
 | aux_amp_oa1, aux_amp_oa2 | netlist/aux_amp.spice | layout/aux_amp.tcl | bench/aux_open.sp, bench/aux_offset.sp |
 | bias | netlist/bias.spice | layout/bias.tcl | bench/bias_op.sp, bench/bias_startup.sp, bench/supply.sp |
-| servo | netlist/servo.spice | not yet | bench/loop.sp |
+| servo | netlist/servo.spice | layout/servo.tcl, left out of sign-off (see signoff/pending) | bench/loop.sp |
 | comp_bank | netlist/comp_bank.spice | layout/comp_bank.tcl | bench/residual.sp, on the channel netlist |
 | channel | netlist/channel.spice | not yet | bench/tf.sp, bench/noise.sp, bench/offset.sp, bench/offset_carrier.sp, bench/op.sp, bench/startup.sp, bench/overload.sp, bench/residual.sp, bench/cosim.sp |
 
