@@ -36,11 +36,12 @@ startup and startup_ramp give, after ramps of 10 µs, 50 µs and 1 ms.
 A 10 ms ramp is not covered. The short opens while VDD is still rising, and
 VREF_F and VREF_F1, which only their pseudo-resistors then hold, lag VREF
 by tens of mV. Brown-outs re-arm the detector and recover like a power-up.
-The table gives ``make supply-events -j2`` on the netlists of commit 16da6ee: the settling from the end of each event, where VDD is back at
-its level, or how far OUT still is from its operating point 2 ms after the
-end of a 10 ms ramp. In the dip VDD falls to 1.0 V for 100 µs, and in the
-drop to 0 V for 1 ms. After each brown-out OUT ends within 0.17 mV of its
-operating point.
+The table gives ``make supply-events -j2`` on the schematic netlists of
+commit 16da6ee: the settling from the end of each event, where VDD is back
+at its level, or how far OUT still is from its operating point 2 ms after
+the end of a 10 ms ramp. In the dip VDD falls to 1.0 V for 100 µs, and in
+the drop to 0 V for 1 ms, with 10 µs edges. In that run OUT ended within
+0.17 mV of its operating point after each brown-out.
 
 =====  ===========  ===========  =============  ===========
 Event  tt           slow         fast           cold

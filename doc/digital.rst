@@ -129,6 +129,6 @@ code_errors    samples of CODE that differ from the expected code, 50 ns before 
 divide_ratio   mean period of I over 400 cycles, in CLK periods
 iq_phase_deg   delay of the rise of Q after a rise of I, over the period of I
 iq_error_deg   magnitude of the difference of iq_phase_deg from 90°
-recovery_us    time from the code step 0 to 15 until OUT stays within 10 mV of its offset before the step
+recovery_us    time from the code step 0 to 15 until OUT stays within 10 mV of its offset before the step, with the bench's leakage of 0 nA
 error_end_mv   distance of OUT from that offset at the end of the recovery window
 =============  ================================================================
